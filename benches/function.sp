@@ -1,0 +1,76 @@
+* gamut-rail function bench: core in Normal at 2 MHz, Vin 0.8 V, precharged
+
+.include ../netlist/gamut_rail_core.spice
+.include lib/photovoltaic.spice
+.include lib/conditions.spice
+
+.param vin=0.8 vdd=1.8
+.param fsw=2meg mode_level=0 div1_level=0 div0_level=0
+.param idraw={draw_normal(vin, fsw)}
+
+xpv vin 0 pv_stack vtarget={vin} idraw={idraw}
+xload1 vout1 0 rail_load i0={iout1}
+xload2 vout2 0 rail_load i0={iout2}
+
+* digital supply, three pins so that each part's power shows
+vmain main_src 0 {vdd}
+rmain main_src vdd 1
+vclock clock_src 0 {vdd}
+rclock clock_src vdd_clock 1
+vdriver driver_src 0 {vdd}
+rdriver driver_src vdd_driver 1
+
+* 8 MHz clock, reference and controls
+vclk clk_src 0 pulse(0 {vdd} 20n 2n 2n 60.5n 125n)
+rclk clk_src clk_in 100
+vref_src ref_src 0 0.6
+rref ref_src vref 10k
+venable enable_src 0 pulse(0 {vdd} 40n 2n 2n 1 2)
+renable enable_src enable 100
+vmode mode_src 0 {mode_level*vdd}
+rmode mode_src mode 100
+vdiv1 div1_src 0 {div1_level*vdd}
+rdiv1 div1_src div_sel1 100
+vdiv0 div0_src 0 {div0_level*vdd}
+rdiv0 div0_src div_sel0 100
+vsense sense_src 0 {vdd}
+rsense sense_src sense_enable 100
+vlogic logic_src 0 {vdd}
+rlogic logic_src logic_clock_enable 100
+
+xcore vin vout1 vout2 vdd vdd_clock vdd_driver 0 clk_in enable vref mode div_sel1 div_sel0
++ sense_enable logic_clock_enable above clk_logic gamut_rail_core
+
+* the logic's input cells load above and clk_logic
+xabove above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
+xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
+
+* precharge for phase 0
+.ic v(vin)={vin} v(vout1)={1.5*vin-0.06} v(vout2)={0.5*vin-0.03}
+.ic v(xcore.t0)={vin} v(xcore.b0)={vin/2} v(xcore.t1)={0.5*vin-0.03} v(xcore.b1)=0
+.ic v(xcore.t2)={vin/2} v(xcore.b2)=0 v(xcore.t3)={1.5*vin-0.06} v(xcore.b3)={vin}
+
+.tran 2n 12u
+.save v(vin) v(vout1) v(vout2) i(vmain) i(vclock) i(vdriver)
+
+.meas tran vin_avg_v avg v(vin) from=8u to=12u
+.meas tran vout1_avg_v avg v(vout1) from=8u to=12u
+.meas tran vout2_avg_v avg v(vout2) from=8u to=12u
+.meas tran vout1_ripple_mv pp v(vout1) from=8u to=12u
+.meas tran imain avg i(vmain) from=8u to=12u
+.meas tran iclock avg i(vclock) from=8u to=12u
+.meas tran idriver avg i(vdriver) from=8u to=12u
+.meas tran pclock_uw param='-1e6*vdd*iclock'
+.meas tran pdriver_uw param='-1e6*vdd*idriver'
+.meas tran pdig_uw param='-1e6*vdd*(imain + iclock + idriver)'
+.meas tran vin_miss_mv param='1000*abs(vin_avg_v - vin)'
+.meas tran window_margin_mv param='1000*min(min(vout1_avg_v - 0.95, 1.60 - vout1_avg_v), min(vout2_avg_v - 0.25, 0.80 - vout2_avg_v))'
+
+.control
+run
+if vin_miss_mv > 25
+  echo Error: Vin missed its target by more than 25 mV, so this run is void
+end
+.endc
+
+.end

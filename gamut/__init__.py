@@ -1,0 +1,1 @@
+"""gamut-rail: benches, the calibration rule and the behavioural model."""

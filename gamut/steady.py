@@ -1,0 +1,78 @@
+"""Steady bench: the calibration rule applied to forced steady states, then the pick measured.
+
+Runs as a signoff command bench at one corner and one Vin. Every decision comes from the core's own
+comparator, strobed at 2 MHz as the logic strobes it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import model, rule, spice
+
+DECISIONS = [f"decision_{k}" for k in range(1, 9)]
+MEASURED = ["vin_avg_v", "vout1_avg_v", "vout2_avg_v", "vout1_min_v", "vout1_max_v", "vout2_min_v", "vout2_max_v",
+            "vout1_pp_v", "pin", "pout1", "pout2", "pdig"]
+VIN_TOLERANCE = 0.025
+DIVIDE = {0: (0, 0), 1: (0, 1), 2: (1, 0)}
+
+
+def deck(setting, vin, root, header, netlist):
+    start1, start2 = model.precharge(setting.mode, vin, setting.frequency_mhz * 1e6)
+    draw = "draw_high" if setting.mode else "draw_normal"
+    div1, div0 = DIVIDE[setting.step]
+    return "\n".join([
+        f"* gamut-rail steady point, {setting.name}, Vin {vin:g} V",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/netlist/gamut_rail_core.spice"',
+        f'.include "{root}/benches/lib/photovoltaic.spice"',
+        f'.include "{root}/benches/lib/conditions.spice"',
+        f".param mode_level={setting.mode} div1_level={div1} div0_level={div0} fsw={setting.frequency_mhz * 1e6:g}",
+        f".param vout1_start={start1:.4f} vout2_start={start2:.4f}",
+        f".param idraw={{{draw}(vin, fsw)}}",
+        f'.include "{root}/benches/lib/steady_point.spice"',
+        ".end", ""])
+
+
+def efficiency_pct(values):
+    supplied = values["pin"] + values["pdig"]
+    if supplied <= 0:
+        raise spice.SimulationError(f"the run took no power ({supplied} W), so its efficiency means nothing")
+    return 100 * (values["pout1"] + values["pout2"]) / supplied
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vin = float(os.environ["SIGNOFF_VIN"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    results = {}
+
+    def decide(setting):
+        name = f"mode{setting.mode}_step{setting.step}"
+        values = spice.run(deck(setting, vin, root, header, netlist), folder, name, DECISIONS + MEASURED)
+        if abs(values["vin_avg_v"] - vin) > VIN_TOLERANCE:
+            raise spice.SimulationError(f"{setting.name}: Vin averaged {values['vin_avg_v']:.4f} V against {vin:g} V, so the run is void")
+        decisions = [int(values[name] > float(os.environ["SIGNOFF_VDD"]) / 2) for name in DECISIONS]
+        results[setting] = values
+        print(f"* {setting.name}: decisions {''.join(map(str, decisions))}, Vout1 {values['vout1_avg_v']:.4f} V")
+        return decisions
+
+    picked, tried = rule.search(decide)
+    values = results[picked]
+    print(f"pick_mode = {picked.mode}")
+    print(f"pick_frequency_mhz = {picked.frequency_mhz:g}")
+    print(f"settings_tried = {len(tried)}")
+    for name in MEASURED[:7]:
+        print(f"{name} = {values[name]:.6g}")
+    print(f"ripple_mv = {1000 * values['vout1_pp_v']:.4g}")
+    print(f"pdig_uw = {1e6 * values['pdig']:.4g}")
+    print(f"efficiency_pct = {efficiency_pct(values):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, KeyError, ValueError) as error:
+        sys.exit(f"steady bench failed: {error}")

@@ -1,0 +1,200 @@
+* clock_generator: four-phase non-overlapping clock generator for gamut-rail (SKY130, transistor level)
+*
+* clk_in (8 MHz) -> input buffer -> ripple counter A (clk/2), B (clk/4)
+* B is the logic clock; clk_logic = B gated by logic_clock_enable (latch clock gate),
+* strobe = clk_logic gated by sense_enable (latch clock gate).
+* div_sel and enable are retimed on the falling edge of B (the counter wrap, state 3 -> 0),
+* an edge at which every divisor ticks, so a new divisor starts and ends on whole ring periods.
+* The ring clock is clk_in gated (latch clock gate) by a tick enable: every edge (/1),
+* every second edge (/2) or every fourth edge (/4) of clk_in.
+* Ring: four flip-flops, D0 = NOR(Q0,Q1,Q2), Dk = Q(k-1): self-correcting one-hot,
+* reset to 1000 while the retimed enable is low.
+* ph_k = Q_k and en_s, with its rising edge delayed by a current-starved cell biased from
+* a long-channel PMOS current source (about 70 nA at tt), so the dead time is the cell delay.
+*
+* All devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, w and l in um, junctions given.
+* Minimum device: w=0.42 l=0.15, ad=as=0.1218 pd=ps=1.42.
+
+* ---------------------------------------------------------------- basic gates
+.subckt clkgen_inv a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* stronger inverter for the outputs and the ring clock
+.subckt clkgen_invx a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* input inverter: longer channel limits the crowbar current on the 2 ns input edges
+.subckt clkgen_invin a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt clkgen_nand2 a b y vdd vss
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA y a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt clkgen_nor2 a b y vdd vss
+XMPA p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB y b p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt clkgen_nor3 a b c y vdd vss
+XMPA p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC y c p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* transmission gate, on when gn = 1 (gp = 0)
+.subckt clkgen_tg a b gn gp vdd vss
+XMN a gn b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP a gp b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* keeper: inverter starved to tens of nA by the bias (holds a node against leakage,
+* any transmission gate overwrites it)
+.subckt clkgen_keep a y vbn vbp vdd vss
+XMP y a p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN y a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNL n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* ---------------------------------------------------------------- storage
+* latch, transparent while g = 1 (gb = 0); q = d, qb = not d
+.subckt clkgen_latch d g gb q qb vbn vbp vdd vss
+XT d s g gb vdd vss clkgen_tg
+XI1 s qb vdd vss clkgen_inv
+XK qb s vbn vbp vdd vss clkgen_keep
+XI2 qb q vdd vss clkgen_inv
+.ends
+
+* rising-edge flip-flop, no reset (clkb = not clk)
+.subckt clkgen_dff d clk clkb q vbn vbp vdd vss
+XT1 d m1 clkb clk vdd vss clkgen_tg
+XG1 m1 m2 vdd vss clkgen_inv
+XK1 m2 m1 vbn vbp vdd vss clkgen_keep
+XT2 m2 s1 clk clkb vdd vss clkgen_tg
+XG2 s1 q vdd vss clkgen_inv
+XK2 q s1 vbn vbp vdd vss clkgen_keep
+.ends
+
+* rising-edge flip-flop, asynchronous reset to 0 (rst = 1, rstb = 0): both latches forced
+.subckt clkgen_dffr d clk clkb rst rstb q vbn vbp vdd vss
+XT1 d m1 clkb clk vdd vss clkgen_tg
+XG1 m1 rstb m2 vdd vss clkgen_nand2
+XK1 m2 m1 vbn vbp vdd vss clkgen_keep
+XT2 m2 s1 clk clkb vdd vss clkgen_tg
+XG2 s1 rst q vdd vss clkgen_nor2
+XK2 q s1 vbn vbp vdd vss clkgen_keep
+.ends
+
+* rising-edge flip-flop, asynchronous set to 1 (set = 1, setb = 0): both latches forced
+.subckt clkgen_dffs d clk clkb set setb q vbn vbp vdd vss
+XT1 d m1 clkb clk vdd vss clkgen_tg
+XG1 m1 set m2 vdd vss clkgen_nor2
+XK1 m2 m1 vbn vbp vdd vss clkgen_keep
+XT2 m2 s1 clk clkb vdd vss clkgen_tg
+XG2 s1 setb q vdd vss clkgen_nand2
+XK2 q s1 vbn vbp vdd vss clkgen_keep
+.ends
+
+* ---------------------------------------------------------------- bias and delay
+* Bias: eight long PFETs (gate at vss) feed a diode NFET (vbn); an NFET mirror feeds a diode PFET (vbp).
+* About 70 nA in each branch at tt; the current falls with the slow, cold, low supply corner.
+.subckt clkgen_bias vbn vbp vdd vss
+XMS1 vdd vss p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2 p1 vss p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3 p2 vss p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4 p3 vss p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS5 p4 vss p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS6 p5 vss p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS7 p6 vss p7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS8 p7 vss vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMN vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* Delay cell: y falls... no: a rises -> x falls through a starved NFET (mirror of vbn, m=8)
+* -> y rises after the delay; a falls -> x rises at once -> y falls.
+* The second stage is a long-channel inverter (l=1), which limits its crowbar current
+* while x ramps slowly.
+.subckt clkgen_dly a y vbn vdd vss
+XM1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 x a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* One phase output: ph = q and en, rising edge delayed by the cell
+.subckt clkgen_phase q en ph vbn vdd vss
+XN1 q en t vdd vss clkgen_nand2
+XI1 t a vdd vss clkgen_inv
+XD a y vbn vdd vss clkgen_dly
+XN2 a y p vdd vss clkgen_nand2
+XO p ph vdd vss clkgen_invx
+.ends
+
+* ---------------------------------------------------------------- top
+.subckt clock_generator clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd vss
++ ph3 ph2 ph1 ph0 clk_logic strobe
+XBIAS vbn vbp vdd vss clkgen_bias
+* input buffer
+XIB1 clk_in ckb vdd vss clkgen_invin
+XIB2 ckb ck vdd vss clkgen_inv
+* ripple counter: A = clk/2, B = clk/4 (B falls at the wrap 3 -> 0)
+XFA ab ck ckb a vbn vbp vdd vss clkgen_dff
+XIA a ab vdd vss clkgen_inv
+XFB bb ab a b vbn vbp vdd vss clkgen_dff
+XIBB b bb vdd vss clkgen_inv
+* retiming of div_sel and enable on the falling edge of B
+XIEN enable enb vdd vss clkgen_inv
+XFS0 div_sel0 bb b s0 vbn vbp vdd vss clkgen_dff
+XFS1 div_sel1 bb b s1 vbn vbp vdd vss clkgen_dff
+XFEN enable bb b enb enable en_s vbn vbp vdd vss clkgen_dffr
+XIRS en_s rst vdd vss clkgen_inv
+* tick enable: /1 always, /2 when A, /4 (and 3) when A and B
+XTH s1 bb h vdd vss clkgen_nand2
+XTG a h g vdd vss clkgen_nand2
+XTK s1 s0 k vdd vss clkgen_nor2
+XTKB k kb vdd vss clkgen_inv
+XTE kb g tick vdd vss clkgen_nand2
+* ring clock gate: latch open while clk is low
+XLR tick ckb ck tq tqb vbn vbp vdd vss clkgen_latch
+XRN ck tq rclkb vdd vss clkgen_nand2
+XRI rclkb rclk vdd vss clkgen_invx
+* self-correcting one-hot ring, reset to 1000
+XD0 q0 q1 q2 d0 vdd vss clkgen_nor3
+XR0 d0 rclk rclkb rst en_s q0 vbn vbp vdd vss clkgen_dffs
+XR1 q0 rclk rclkb rst en_s q1 vbn vbp vdd vss clkgen_dffr
+XR2 q1 rclk rclkb rst en_s q2 vbn vbp vdd vss clkgen_dffr
+XR3 q2 rclk rclkb rst en_s q3 vbn vbp vdd vss clkgen_dffr
+* non-overlapping phases
+XP0 q0 en_s ph0 vbn vdd vss clkgen_phase
+XP1 q1 en_s ph1 vbn vdd vss clkgen_phase
+XP2 q2 en_s ph2 vbn vdd vss clkgen_phase
+XP3 q3 en_s ph3 vbn vdd vss clkgen_phase
+* logic clock = B gated by logic_clock_enable (latch open while B is low)
+XLC logic_clock_enable bb b lq lqb vbn vbp vdd vss clkgen_latch
+XCN b lq clb vdd vss clkgen_nand2
+XCO clb clk_logic vdd vss clkgen_invx
+* strobe = clk_logic gated by sense_enable (latch open while clk_logic is low)
+XLS sense_enable clb clk_logic sq sqb vbn vbp vdd vss clkgen_latch
+XSN clk_logic sq stb vdd vss clkgen_nand2
+XSO stb strobe vdd vss clkgen_invx
+.ends

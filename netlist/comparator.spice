@@ -1,0 +1,96 @@
+* PMOS-input StrongARM comparator with SR latch and stopped-clock clear
+
+.subckt comparator inp inn clk vdd vss above
+
+* clock buffer
+xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail
+* Long tail limits the pair current at ff_hot, so the pair stays in moderate inversion for gain.
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair
+* W L = 6 um2 for 3.4 mV pair sigma. At ss_cold Vsg is about Vt, so gm/ID is near 19.
+xin_p p inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin_n n inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* regeneration pair, PMOS
+xlat_pp outp outn p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_pn outn outp n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* regeneration pair, NMOS
+xlat_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_nn outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset to vss while clk is low
+xrst_p p clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrst_n n clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrst_outp outp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrst_outn outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output inverters
+xinv_p outp vdd vss reset_b comparator_inverter
+xinv_n outn vdd vss set_b comparator_inverter
+
+* set-reset latch
+xlatch_q set_b state_b vdd vss state comparator_nand2
+xlatch_qb reset_b state clear_b vdd vss state_b comparator_nand3
+xout state_b vdd vss above comparator_inverter
+
+* clear timer
+* The stack of long PMOS devices charges node timer through its own distributed channel, so the
+* clear delay tracks L squared over mobility and moves little across corners. Each strobe resets it.
+xtimer_rst timer clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimer vdd vss timer comparator_timer_stack
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xclear clear_b timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclear_p clear_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends comparator
+
+.subckt comparator_inverter a vdd vss y
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends comparator_inverter
+
+.subckt comparator_nand2 a b vdd vss y
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends comparator_nand2
+
+.subckt comparator_nand3 a b c vdd vss y
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends comparator_nand3
+
+* Twenty devices of 0.42/7.8 in series, gates on vss. Longer single devices fall in a bin whose
+* model fails its parameter check at ss, so the stack stays below L = 8.
+.subckt comparator_timer_stack vdd vss out
+x1 s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2 s2 vss s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x3 s3 vss s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x4 s4 vss s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x5 s5 vss s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x6 s6 vss s5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x7 s7 vss s6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x8 s8 vss s7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x9 s9 vss s8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x10 s10 vss s9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x11 s11 vss s10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x12 s12 vss s11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x13 s13 vss s12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x14 s14 vss s13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x15 s15 vss s14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x16 s16 vss s15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x17 s17 vss s16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x18 s18 vss s17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x19 s19 vss s18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x20 out vss s19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends comparator_timer_stack

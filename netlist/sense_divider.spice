@@ -1,0 +1,19 @@
+* Vout1 sense divider, 4/7 tap with MIM filter
+
+.subckt sense_divider vout1 vss sense
+
+* upper leg, three units
+xtop1 vout1 top1 vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+xtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+xtop3 top2 sense vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+
+* lower leg, four units
+xbottom1 sense bottom1 vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+xbottom2 bottom1 bottom2 vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+xbottom3 bottom2 bottom3 vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+xbottom4 bottom3 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=181
+
+* tap filter
+xfilter sense vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+
+.ends sense_divider

@@ -1,0 +1,133 @@
+* gamut-rail switch driver: phase router and gate drivers for the power stage
+
+* minimum inverter
+.subckt drv_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends drv_inv
+
+* final stage for the 10 to 20 fF switch gates, about 1 ns
+.subckt drv_inv2 a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends drv_inv2
+
+.subckt drv_nand2 a b y vdd vss
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends drv_nand2
+
+.subckt drv_nand3 a b c y vdd vss
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends drv_nand3
+
+.subckt switch_driver
++ ph3 ph2 ph1 ph0 mode enable vdd vss g_tin_0 gb_tin_0 g_tin_1 gb_tin_1 g_tin_2 gb_tin_2 g_tin_3
++ gb_tin_3 g_ser_0 gb_ser_0 g_ser_1 gb_ser_1 g_ser_2 gb_ser_2 g_ser_3 gb_ser_3 g_bin_0 gb_bin_0
++ g_bin_1 gb_bin_1 g_bin_2 gb_bin_2 g_bin_3 gb_bin_3 g_tout1_0 gb_tout1_0 g_tout1_1 gb_tout1_1
++ g_tout1_2 gb_tout1_2 g_tout1_3 gb_tout1_3 g_tout2_0 gb_tout2_0 g_tout2_1 gb_tout2_1 g_tout2_2
++ gb_tout2_2 g_tout2_3 gb_tout2_3 g_bgnd_0 g_bgnd_1 g_bgnd_2 g_bgnd_3
+
+* enabled phases, pe_p and its complement peb_p
+xpeb0 ph0 enable peb0 vdd vss drv_nand2
+xpe0 peb0 pe0 vdd vss drv_inv2
+xpeb1 ph1 enable peb1 vdd vss drv_nand2
+xpe1 peb1 pe1 vdd vss drv_inv2
+xpeb2 ph2 enable peb2 vdd vss drv_nand2
+xpe2 peb2 pe2 vdd vss drv_inv2
+xpeb3 ph3 enable peb3 vdd vss drv_nand2
+xpe3 peb3 pe3 vdd vss drv_inv2
+xmode_b mode mode_b vdd vss drv_inv
+
+* capacitor 0: roles 0, 1, 2, 3 fall in phases 0, 1, 2, 3
+xtin_high_0 mode pe2 tin_high_b0 vdd vss drv_nand2
+xtin_on_0 peb0 tin_high_b0 tin_on0 vdd vss drv_nand2
+xtin_on_b_0 tin_on0 tin_on_b0 vdd vss drv_inv
+xg_tin_0 tin_on_b0 g_tin_0 vdd vss drv_inv2
+xgb_tin_0 tin_on0 gb_tin_0 vdd vss drv_inv2
+xser_on_b_0 mode_b pe0 ser_on_b0 vdd vss drv_nand2
+xser_on_0 ser_on_b0 ser_on0 vdd vss drv_inv
+xg_ser_0 ser_on_b0 g_ser_0 vdd vss drv_inv
+xgb_ser_0 ser_on0 gb_ser_0 vdd vss drv_inv
+xg_bin_0 peb1 g_bin_0 vdd vss drv_inv2
+xgb_bin_0 pe1 gb_bin_0 vdd vss drv_inv2
+xg_tout1_0 peb1 g_tout1_0 vdd vss drv_inv2
+xgb_tout1_0 pe1 gb_tout1_0 vdd vss drv_inv2
+xg_tout2_0 peb3 g_tout2_0 vdd vss drv_inv2
+xgb_tout2_0 pe3 gb_tout2_0 vdd vss drv_inv2
+xbgnd_high_0 mode pe0 bgnd_high_b0 vdd vss drv_nand2
+xbgnd_on_0 peb2 peb3 bgnd_high_b0 bgnd_on0 vdd vss drv_nand3
+xbgnd_on_b_0 bgnd_on0 bgnd_on_b0 vdd vss drv_inv
+xg_bgnd_0 bgnd_on_b0 g_bgnd_0 vdd vss drv_inv
+
+* capacitor 1: roles 0, 1, 2, 3 fall in phases 1, 2, 3, 0
+xtin_high_1 mode pe3 tin_high_b1 vdd vss drv_nand2
+xtin_on_1 peb1 tin_high_b1 tin_on1 vdd vss drv_nand2
+xtin_on_b_1 tin_on1 tin_on_b1 vdd vss drv_inv
+xg_tin_1 tin_on_b1 g_tin_1 vdd vss drv_inv2
+xgb_tin_1 tin_on1 gb_tin_1 vdd vss drv_inv2
+xser_on_b_1 mode_b pe1 ser_on_b1 vdd vss drv_nand2
+xser_on_1 ser_on_b1 ser_on1 vdd vss drv_inv
+xg_ser_1 ser_on_b1 g_ser_1 vdd vss drv_inv
+xgb_ser_1 ser_on1 gb_ser_1 vdd vss drv_inv
+xg_bin_1 peb2 g_bin_1 vdd vss drv_inv2
+xgb_bin_1 pe2 gb_bin_1 vdd vss drv_inv2
+xg_tout1_1 peb2 g_tout1_1 vdd vss drv_inv2
+xgb_tout1_1 pe2 gb_tout1_1 vdd vss drv_inv2
+xg_tout2_1 peb0 g_tout2_1 vdd vss drv_inv2
+xgb_tout2_1 pe0 gb_tout2_1 vdd vss drv_inv2
+xbgnd_high_1 mode pe1 bgnd_high_b1 vdd vss drv_nand2
+xbgnd_on_1 peb3 peb0 bgnd_high_b1 bgnd_on1 vdd vss drv_nand3
+xbgnd_on_b_1 bgnd_on1 bgnd_on_b1 vdd vss drv_inv
+xg_bgnd_1 bgnd_on_b1 g_bgnd_1 vdd vss drv_inv
+
+* capacitor 2: roles 0, 1, 2, 3 fall in phases 2, 3, 0, 1
+xtin_high_2 mode pe0 tin_high_b2 vdd vss drv_nand2
+xtin_on_2 peb2 tin_high_b2 tin_on2 vdd vss drv_nand2
+xtin_on_b_2 tin_on2 tin_on_b2 vdd vss drv_inv
+xg_tin_2 tin_on_b2 g_tin_2 vdd vss drv_inv2
+xgb_tin_2 tin_on2 gb_tin_2 vdd vss drv_inv2
+xser_on_b_2 mode_b pe2 ser_on_b2 vdd vss drv_nand2
+xser_on_2 ser_on_b2 ser_on2 vdd vss drv_inv
+xg_ser_2 ser_on_b2 g_ser_2 vdd vss drv_inv
+xgb_ser_2 ser_on2 gb_ser_2 vdd vss drv_inv
+xg_bin_2 peb3 g_bin_2 vdd vss drv_inv2
+xgb_bin_2 pe3 gb_bin_2 vdd vss drv_inv2
+xg_tout1_2 peb3 g_tout1_2 vdd vss drv_inv2
+xgb_tout1_2 pe3 gb_tout1_2 vdd vss drv_inv2
+xg_tout2_2 peb1 g_tout2_2 vdd vss drv_inv2
+xgb_tout2_2 pe1 gb_tout2_2 vdd vss drv_inv2
+xbgnd_high_2 mode pe2 bgnd_high_b2 vdd vss drv_nand2
+xbgnd_on_2 peb0 peb1 bgnd_high_b2 bgnd_on2 vdd vss drv_nand3
+xbgnd_on_b_2 bgnd_on2 bgnd_on_b2 vdd vss drv_inv
+xg_bgnd_2 bgnd_on_b2 g_bgnd_2 vdd vss drv_inv
+
+* capacitor 3: roles 0, 1, 2, 3 fall in phases 3, 0, 1, 2
+xtin_high_3 mode pe1 tin_high_b3 vdd vss drv_nand2
+xtin_on_3 peb3 tin_high_b3 tin_on3 vdd vss drv_nand2
+xtin_on_b_3 tin_on3 tin_on_b3 vdd vss drv_inv
+xg_tin_3 tin_on_b3 g_tin_3 vdd vss drv_inv2
+xgb_tin_3 tin_on3 gb_tin_3 vdd vss drv_inv2
+xser_on_b_3 mode_b pe3 ser_on_b3 vdd vss drv_nand2
+xser_on_3 ser_on_b3 ser_on3 vdd vss drv_inv
+xg_ser_3 ser_on_b3 g_ser_3 vdd vss drv_inv
+xgb_ser_3 ser_on3 gb_ser_3 vdd vss drv_inv
+xg_bin_3 peb0 g_bin_3 vdd vss drv_inv2
+xgb_bin_3 pe0 gb_bin_3 vdd vss drv_inv2
+xg_tout1_3 peb0 g_tout1_3 vdd vss drv_inv2
+xgb_tout1_3 pe0 gb_tout1_3 vdd vss drv_inv2
+xg_tout2_3 peb2 g_tout2_3 vdd vss drv_inv2
+xgb_tout2_3 pe2 gb_tout2_3 vdd vss drv_inv2
+xbgnd_high_3 mode pe3 bgnd_high_b3 vdd vss drv_nand2
+xbgnd_on_3 peb1 peb2 bgnd_high_b3 bgnd_on3 vdd vss drv_nand3
+xbgnd_on_b_3 bgnd_on3 bgnd_on_b3 vdd vss drv_inv
+xg_bgnd_3 bgnd_on_b3 g_bgnd_3 vdd vss drv_inv
+
+.ends switch_driver
