@@ -9,6 +9,7 @@
 .param idraw={draw_normal(vin, fsw)}
 
 xpv vin 0 pv_stack vtarget={vin} idraw={idraw}
+vtarget target 0 {vin}
 xload1 vout1 0 rail_load i0={iout1}
 xload2 vout2 0 rail_load i0={iout2}
 
@@ -51,26 +52,29 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 .ic v(xcore.t2)={vin/2} v(xcore.b2)=0 v(xcore.t3)={1.5*vin-0.06} v(xcore.b3)={vin}
 
 .tran 2n 12u
-.save v(vin) v(vout1) v(vout2) i(vmain) i(vclock) i(vdriver)
+.save v(target) v(vin) v(vout1) v(vout2) i(vmain) i(vclock) i(vdriver)
 
 .meas tran vin_avg_v avg v(vin) from=8u to=12u
 .meas tran vout1_avg_v avg v(vout1) from=8u to=12u
 .meas tran vout2_avg_v avg v(vout2) from=8u to=12u
-.meas tran vout1_ripple_mv pp v(vout1) from=8u to=12u
+.meas tran vout1_pp_v pp v(vout1) from=8u to=12u
+.meas tran vout1_ripple_mv param='1000*vout1_pp_v'
 .meas tran imain avg i(vmain) from=8u to=12u
 .meas tran iclock avg i(vclock) from=8u to=12u
 .meas tran idriver avg i(vdriver) from=8u to=12u
 .meas tran pclock_uw param='-1e6*vdd*iclock'
 .meas tran pdriver_uw param='-1e6*vdd*idriver'
 .meas tran pdig_uw param='-1e6*vdd*(imain + iclock + idriver)'
-.meas tran vin_miss_mv param='1000*abs(vin_avg_v - vin)'
 .meas tran window_margin_mv param='1000*min(min(vout1_avg_v - 0.95, 1.60 - vout1_avg_v), min(vout2_avg_v - 0.25, 0.80 - vout2_avg_v))'
 
 .control
 run
+meas tran vin_check avg v(vin) from=8u to=12u
+let vin_miss_mv = 1000*abs(vin_check - v(target)[0])
 if vin_miss_mv > 25
   echo Error: Vin missed its target by more than 25 mV, so this run is void
 end
+quit
 .endc
 
 .end

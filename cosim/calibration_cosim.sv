@@ -4,7 +4,7 @@ module calibration_cosim (
     output logic [5:0] out_bits
 );
 
-  // vlnggen sorts ports by name, so every pin goes through one vector each way
+  // vlnggen does not keep the declared port order, so each direction is one vector in pin order
   calibration logic_core (
       .clk               (in_bits[6]),
       .rst_n             (in_bits[5]),

@@ -13,7 +13,7 @@ xbuffer_force_freq1 force_freq1 vss vss vdd vdd force_freq1_buffered sky130_fd_s
 xbuffer_force_freq0 force_freq0 vss vss vdd vdd force_freq0_buffered sky130_fd_sc_hd__buf_1
 
 * Into the digital domain
-* The thresholds follow vdd, so they stay clear of both rails from 1.62 V to 1.98 V.
+* Thresholds track vdd and stay at least 0.64 V from either rail at every corner.
 ainputs [clk_buffered rst_n_buffered above_buffered force_en_buffered force_mode_buffered
 + force_freq1_buffered force_freq0_buffered]
 + [clk_digital rst_n_digital above_digital force_en_digital force_mode_digital
@@ -21,7 +21,8 @@ ainputs [clk_buffered rst_n_buffered above_buffered force_en_buffered force_mode
 .model input_bridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 
 * Verilated logic
-* Vector nodes are listed from the most significant bit down.
+* Vector nodes are listed from the most significant bit down. The library path is
+* written with $ROOT, which signoff replaces, so a deck run by hand must replace it too.
 alogic [clk_digital rst_n_digital above_digital force_en_digital force_mode_digital
 + force_freq1_digital force_freq0_digital]
 + [mode_digital freq1_digital freq0_digital done_digital sense_enable_digital
@@ -29,6 +30,7 @@ alogic [clk_digital rst_n_digital above_digital force_en_digital force_mode_digi
 .model calibration_logic d_cosim simulation="$ROOT/build/cosim/calibration.so"
 
 * Back to analog
+* dac_bridge drives against node 0, so vss must be the deck's ground.
 aoutputs [mode_digital freq1_digital freq0_digital done_digital sense_enable_digital
 + logic_clock_enable_digital]
 + [mode_bridged freq1_bridged freq0_bridged done_bridged sense_enable_bridged

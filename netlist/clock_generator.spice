@@ -111,43 +111,76 @@ XK2 q s1 vbn vbp vdd vss clkgen_keep
 .ends
 
 * ---------------------------------------------------------------- bias and delay
-* Bias: eight long PFETs (gate at vss) feed a diode NFET (vbn); an NFET mirror feeds a diode PFET (vbp).
-* About 70 nA in each branch at tt; the current falls with the slow, cold, low supply corner.
+* Bias: a diode PFET (vbp) fed by 40 long NFETs in series (gates at vdd), about 70 nA at tt.
+* The stack current moves less over the corners than a PFET stack's (it sets the dead time).
+* A quarter-size PFET mirror feeds a diode NFET (vbn, about 20 nA) for the keepers.
 .subckt clkgen_bias vbn vbp vdd vss
-XMS1 vdd vss p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 p1 vss p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3 p2 vss p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS4 p3 vss p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS5 p4 vss p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS6 p5 vss p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS7 p6 vss p7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS8 p7 vss vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMN vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1 vbp vdd s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2 s1 vdd s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3 s2 vdd s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4 s3 vdd s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS5 s4 vdd s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS6 s5 vdd s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS7 s6 vdd s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS8 s7 vdd s8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS9 s8 vdd s9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS10 s9 vdd s10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS11 s10 vdd s11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS12 s11 vdd s12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS13 s12 vdd s13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS14 s13 vdd s14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS15 s14 vdd s15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS16 s15 vdd s16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS17 s16 vdd s17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS18 s17 vdd s18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS19 s18 vdd s19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS20 s19 vdd s20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS21 s20 vdd s21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS22 s21 vdd s22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS23 s22 vdd s23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS24 s23 vdd s24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS25 s24 vdd s25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS26 s25 vdd s26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS27 s26 vdd s27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS28 s27 vdd s28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS29 s28 vdd s29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS30 s29 vdd s30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS31 s30 vdd s31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS32 s31 vdd s32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS33 s32 vdd s33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS34 s33 vdd s34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS35 s34 vdd s35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS36 s35 vdd s36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS37 s36 vdd s37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS38 s37 vdd s38 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS39 s38 vdd s39 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS40 s39 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMP vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* Delay cell: y falls... no: a rises -> x falls through a starved NFET (mirror of vbn, m=8)
-* -> y rises after the delay; a falls -> x rises at once -> y falls.
+* Delay cell: a falls -> x rises through a starved PFET (mirror of vbp, m=MR)
+* -> y falls after the delay; a rises -> x falls at once -> y rises.
 * The second stage is a long-channel inverter (l=1), which limits its crowbar current
 * while x ramps slowly.
-.subckt clkgen_dly a y vbn vdd vss
-XM1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2 x a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM3 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt clkgen_dly a y vbp vdd vss
+XM1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3 x a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* One phase output: ph = q and en, rising edge delayed by the cell
-.subckt clkgen_phase q en ph vbn vdd vss
+* One phase output: ph = q and en, its rising edge delayed by the cell
+.subckt clkgen_phase q en ph vbp vdd vss
 XN1 q en t vdd vss clkgen_nand2
-XI1 t a vdd vss clkgen_inv
-XD a y vbn vdd vss clkgen_dly
-XN2 a y p vdd vss clkgen_nand2
-XO p ph vdd vss clkgen_invx
+XD t y vbp vdd vss clkgen_dly
+XN2 t y p vdd vss clkgen_nor2
+XI1 p pb vdd vss clkgen_inv
+XO pb ph vdd vss clkgen_invx
 .ends
 
 * ---------------------------------------------------------------- top
@@ -178,17 +211,17 @@ XTE kb g tick vdd vss clkgen_nand2
 XLR tick ckb ck tq tqb vbn vbp vdd vss clkgen_latch
 XRN ck tq rclkb vdd vss clkgen_nand2
 XRI rclkb rclk vdd vss clkgen_invx
-* self-correcting one-hot ring, reset to 1000
+* self-correcting one-hot ring, reset to 0001 (the first tick after enable makes 1000)
 XD0 q0 q1 q2 d0 vdd vss clkgen_nor3
-XR0 d0 rclk rclkb rst en_s q0 vbn vbp vdd vss clkgen_dffs
+XR0 d0 rclk rclkb rst en_s q0 vbn vbp vdd vss clkgen_dffr
 XR1 q0 rclk rclkb rst en_s q1 vbn vbp vdd vss clkgen_dffr
 XR2 q1 rclk rclkb rst en_s q2 vbn vbp vdd vss clkgen_dffr
-XR3 q2 rclk rclkb rst en_s q3 vbn vbp vdd vss clkgen_dffr
+XR3 q2 rclk rclkb rst en_s q3 vbn vbp vdd vss clkgen_dffs
 * non-overlapping phases
-XP0 q0 en_s ph0 vbn vdd vss clkgen_phase
-XP1 q1 en_s ph1 vbn vdd vss clkgen_phase
-XP2 q2 en_s ph2 vbn vdd vss clkgen_phase
-XP3 q3 en_s ph3 vbn vdd vss clkgen_phase
+XP0 q0 en_s ph0 vbp vdd vss clkgen_phase
+XP1 q1 en_s ph1 vbp vdd vss clkgen_phase
+XP2 q2 en_s ph2 vbp vdd vss clkgen_phase
+XP3 q3 en_s ph3 vbp vdd vss clkgen_phase
 * logic clock = B gated by logic_clock_enable (latch open while B is low)
 XLC logic_clock_enable bb b lq lqb vbn vbp vdd vss clkgen_latch
 XCN b lq clb vdd vss clkgen_nand2

@@ -4,11 +4,11 @@
 
 * clock buffer
 xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail
 * Long tail limits the pair current at ff_hot, so the pair stays in moderate inversion for gain.
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * input pair
 * W L = 6 um2 for 3.4 mV pair sigma. At ss_cold Vsg is about Vt, so gm/ID is near 19.
@@ -16,12 +16,12 @@ xin_p p inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps
 xin_n n inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * regeneration pair, PMOS
-xlat_pp outp outn p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlat_pn outn outp n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_pp outp outn p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlat_pn outn outp n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * regeneration pair, NMOS
-xlat_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlat_nn outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlat_nn outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset to vss while clk is low
 xrst_p p clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -43,9 +43,9 @@ xout state_b vdd vss above comparator_inverter
 * clear delay tracks L squared over mobility and moves little across corners. Each strobe resets it.
 xtimer_rst timer clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtimer vdd vss timer comparator_timer_stack
-xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xclear clear_b timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclear_p clear_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+xclear_n clear_b timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclear_p clear_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends comparator
 
@@ -70,7 +70,7 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends comparator_nand3
 
-* Twenty devices of 0.42/7.8 in series, gates on vss. Longer single devices fall in a bin whose
+* Forty devices of 0.42/7.8 in series, gates on vss. Longer single devices fall in a bin whose
 * model fails its parameter check at ss, so the stack stays below L = 8.
 .subckt comparator_timer_stack vdd vss out
 x1 s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -92,5 +92,25 @@ x16 s16 vss s15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42
 x17 s17 vss s16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 x18 s18 vss s17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 x19 s19 vss s18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-x20 out vss s19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x20 s20 vss s19 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x21 s21 vss s20 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x22 s22 vss s21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x23 s23 vss s22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x24 s24 vss s23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x25 s25 vss s24 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x26 s26 vss s25 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x27 s27 vss s26 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x28 s28 vss s27 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x29 s29 vss s28 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x30 s30 vss s29 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x31 s31 vss s30 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x32 s32 vss s31 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x33 s33 vss s32 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x34 s34 vss s33 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x35 s35 vss s34 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x36 s36 vss s35 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x37 s37 vss s36 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x38 s38 vss s37 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x39 s39 vss s38 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x40 out vss s39 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends comparator_timer_stack

@@ -1,0 +1,29 @@
+# gamut-rail build and test entry points
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/gamut_rail.toml
+
+include cosim/cosim.mk
+
+.PHONY: all sim test signoff gmid picks clean
+
+all: cosim
+
+# whole core at typical, figures printed
+sim: cosim
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid --summary doc/gmid_tables.md
+
+# logic's pick against the steady bench's pick, Vin 0.6 V and 1.0 V at tt and ff_hot
+picks: cosim
+	$(PYTHON) tools/compare_picks.py --out doc/calibration_picks.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+comparator trip point on Vout1, divider and comparator
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* Vout1 ramp, 2 mV/us so that each 2 MHz decision sees 1 mV more
+vramp ramp 0 pwl(0 1.00 2u 1.00 52u 1.10 60u 1.10)
+rramp ramp vout1 1k
+
+* divider under test
+xdivider vout1 0 sense sense_divider
+
+* A second divider on the same ramp gives the filter lag, which the figure subtracts.
+xlag vout1 0 sense_lag sense_divider
+
+* reference with its filter
+vref ref 0 0.6
+rref ref vref 10k
+xref_filter vref 0 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+* strobe, 108 pulses, last falling edge at 54 us
+vstrobe strobe_source 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n 108)
+rstrobe strobe_source strobe 100
+
+* comparator and its load
+xcomparator sense vref strobe vdd 0 above comparator
+xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
+
+.tran 2n 60u
+.save v(vout1) v(sense_lag) v(above)
+
+.control
+run
+let half = @vsupply[dc] / 2
+
+* filter lag from the flat start
+meas tran vout1_start find v(vout1) at=1.9u
+meas tran lag_start find v(sense_lag) at=1.9u
+let ratio = lag_start / vout1_start
+
+* strobe that first returns above
+meas tran above_rise when v(above)=$&half rise=1
+let strobe_index = floor((above_rise - 0.25u) / 0.5u)
+let strobe_time = 0.25u + 1n + strobe_index * 0.5u
+meas tran vout1_trip find v(vout1) at=$&strobe_time
+meas tran lag_trip find v(sense_lag) at=$&strobe_time
+let lag = vout1_trip - lag_trip / ratio
+let offset = (vout1_trip - lag - 1.05) * 1000
+echo "vout1_offset_mv = $&offset"
+let lag_mv = lag * 1000
+echo "filter_lag_mv = $&lag_mv"
+
+* clear after the strobe stops
+meas tran above_after_stop_v find v(above) at=59.5u
+.endc
+
+.end

@@ -1,0 +1,71 @@
+* gamut-rail startup bench: whole circuit with its logic, from discharged outputs
+
+.include ../netlist/gamut_rail.spice
+.include lib/photovoltaic.spice
+.include lib/conditions.spice
+
+.param vin=0.8 vdd=1.8
+.param t_enable=1u t_end=70u
+* the logic should settle on Normal at 0.5 MHz, so the stack is lit for that draw
+.param idraw={draw_normal(vin, 0.5meg)}
+
+xpv vin 0 pv_stack vtarget={vin} idraw={idraw}
+vtarget target 0 {vin}
+xload1 vout1 0 rail_load i0={iout1}
+xload2 vout2 0 rail_load i0={iout2}
+
+vsupply supply_src 0 {vdd}
+rsupply supply_src vdd 1
+
+vclk clk_src 0 pulse(0 {vdd} 20n 2n 2n 60.5n 125n)
+rclk clk_src clk_in 100
+vref_src ref_src 0 0.6
+rref ref_src vref 10k
+venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
+renable enable_src enable 100
+vforce force_src 0 0
+rforce_en force_src force_en 100
+rforce_mode force_src force_mode 100
+rforce_freq1 force_src force_freq1 100
+rforce_freq0 force_src force_freq0 100
+
+xtop vin vout1 vout2 vdd 0 clk_in enable vref force_en force_mode force_freq1 force_freq0
++ mode freq1 freq0 done gamut_rail
+
+* pins seen by the sensor chip's logic
+xmode mode 0 0 vdd vdd mode_out sky130_fd_sc_hd__buf_1
+xfreq1 freq1 0 0 vdd vdd freq1_out sky130_fd_sc_hd__buf_1
+xfreq0 freq0 0 0 vdd vdd freq0_out sky130_fd_sc_hd__buf_1
+xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
+
+* Vin lit, everything else discharged
+.ic v(vin)={vin} v(vout1)=0 v(vout2)=0
+.ic v(xtop.xcore.t0)=0 v(xtop.xcore.t1)=0 v(xtop.xcore.t2)=0 v(xtop.xcore.t3)=0
+.ic v(xtop.xcore.b0)=0 v(xtop.xcore.b1)=0 v(xtop.xcore.b2)=0 v(xtop.xcore.b3)=0
+
+.tran 5n {t_end}
+.save v(target) v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0) v(xtop.xcore.strobe) v(enable)
+
+.meas tran t_done when v(done)='vdd/2' rise=1
+.meas tran t_vout1 when v(vout1)=0.95 rise=last
+.meas tran vout1_after_min_v min v(vout1) from='max(t_done, t_vout1)' to=t_end
+.meas tran ready_us param='1e6*(max(t_done, t_vout1) - t_enable)'
+.meas tran mode_final find v(mode) at=t_end
+.meas tran freq1_final find v(freq1) at=t_end
+.meas tran freq0_final find v(freq0) at=t_end
+.meas tran strobe_after_done_v max v(xtop.xcore.strobe) from='t_done + 1u' to=t_end
+.meas tran vin_end_v avg v(vin) from='t_end - 4u' to=t_end
+.meas tran vout1_end_v avg v(vout1) from='t_end - 4u' to=t_end
+.meas tran vout2_end_v avg v(vout2) from='t_end - 4u' to=t_end
+
+.control
+run
+meas tran vin_check avg v(vin) from=66u to=70u
+let vin_miss_mv = 1000*abs(vin_check - v(target)[0])
+if vin_miss_mv > 25
+  echo Error: Vin missed its target by more than 25 mV, so this run is void
+end
+quit
+.endc
+
+.end
