@@ -6,8 +6,9 @@
 
 .param vin=0.8 vdd=1.8
 .param t_enable=1u t_end=70u
-* the logic should settle on Normal at 0.5 MHz, so the stack is lit for that draw
-.param idraw={draw_normal(vin, 0.5meg)}
+* lit for the draw of the expected pick: High below 0.7 V, else Normal, both at 0.5 MHz
+.param draw_h={draw_high(vin, 0.5meg)} draw_n={draw_normal(vin, 0.5meg)}
+.param idraw={vin < 0.7 ? draw_h : draw_n}
 
 xpv vin 0 pv_stack vtarget={vin} idraw={idraw}
 vtarget target 0 {vin}
@@ -44,22 +45,32 @@ xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 .ic v(xtop.xcore.b0)=0 v(xtop.xcore.b1)=0 v(xtop.xcore.b2)=0 v(xtop.xcore.b3)=0
 
 .tran 5n {t_end}
-.save v(target) v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0) v(xtop.xcore.strobe) v(enable)
+.save v(supply_src) v(target) v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0) v(xtop.xcore.strobe) v(enable)
 
-.meas tran t_done when v(done)='vdd/2' rise=1
-.meas tran t_vout1 when v(vout1)=0.95 rise=last
-.meas tran vout1_after_min_v min v(vout1) from='max(t_done, t_vout1)' to=t_end
-.meas tran ready_us param='1e6*(max(t_done, t_vout1) - t_enable)'
 .meas tran mode_final find v(mode) at=t_end
 .meas tran freq1_final find v(freq1) at=t_end
 .meas tran freq0_final find v(freq0) at=t_end
-.meas tran strobe_after_done_v max v(xtop.xcore.strobe) from='t_done + 1u' to=t_end
 .meas tran vin_end_v avg v(vin) from='t_end - 4u' to=t_end
 .meas tran vout1_end_v avg v(vout1) from='t_end - 4u' to=t_end
 .meas tran vout2_end_v avg v(vout2) from='t_end - 4u' to=t_end
 
 .control
 run
+
+* ready once done is high and Vout1 has crossed 0.95 V for the last time
+let half = v(supply_src)[0]/2
+meas tran t_done when v(done)=$&half rise=1
+meas tran t_vout1 when v(vout1)=0.95 rise=last
+let both = vector(2)
+let both[0] = t_done
+let both[1] = t_vout1
+let t_ready = vecmax(both)
+let ready_us = 1e6*(t_ready - 1u)
+print ready_us
+meas tran vout1_after_min_v min v(vout1) from=$&t_ready to=70u
+let t_quiet = t_done + 1u
+meas tran strobe_after_done_v max v(xtop.xcore.strobe) from=$&t_quiet to=70u
+
 meas tran vin_check avg v(vin) from=66u to=70u
 let vin_miss_mv = 1000*abs(vin_check - v(target)[0])
 if vin_miss_mv > 25

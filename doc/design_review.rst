@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading it against the specification, working concrete
+cases by hand and from the kit's model files. The table keeps each finding, what was done about it and the
+test or run that covers it now. A second reading of the plan added the case at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With the photocurrent taken from the 27 C curve, the 1.0 V target sits at 1.14 V at ff_hot and the 0.8 V
+       target at 0.73 V at ss_cold, so calibration and the efficiency row see the wrong Vin. At 70 C the stack
+       was also soft (14 kOhm at 0.6 V).
+     - serious
+     - The photocurrent is solved inside each deck at the run's own temperature for the draw of the forced
+       setting. IS is 1.36 uA and held flat, so the diode carries at least 40 uA at 0.6 V and 70 C. A run whose
+       average Vin misses its target by more than 25 mV prints an error and is void. Steady runs precharge Vin,
+       the flying capacitors and both rails.
+     - ``vin_avg_v`` in every function and steady run, the void check in each deck and in the steady command,
+       and ``tests/test_photovoltaic.py`` (hand-solved photocurrent, and the stack in ngspice at 0 C and 70 C).
+   * - 2
+     - At ss, 0 C and 1.62 V the switch thresholds with body effect add up to about the whole gate swing, so a
+       plain transmission gate has a dead zone near 0.8 to 1.0 V, where Vin sits.
+     - serious
+     - bin's PMOS well sits on vin. Widths come from the switch-conductance tables (``make gmid``) at each
+       switch's worst node. The constant-Vgs bootstrap for the tin and bin NMOS is still to come, and the
+       row stays open until then.
+     - The switch bench and the project's own row ``switch_resistance`` at every corner.
+   * - 3
+     - After the 24 us Normal timeout at Vin 0.6 V the first 1 MHz decision came too early, so the logic
+       stayed at High 2 MHz while the steady bench picked High 0.5 MHz.
+     - serious
+     - In High the logic waits at 2 MHz for eight consecutive above decisions (timeout 40 us), and each
+       frequency step waits 6 us before its eight decisions.
+     - ``make picks`` (startup against steady at Vin 0.6 and 1.0 V, tt and ff_hot), recorded in
+       ``doc/calibration_picks.md``. The cocotb case with a slowly rising Vout1 comes with the logic bench.
+   * - 4
+     - After done the strobe stops and the SR latch holds above = 1. A later enable pulse at Vin 0.6 V reads
+       the stale 1 and keeps Normal, which leaves Vout1 below its window.
+     - serious
+     - The latch is cleared to 0 while its clock is stopped, the first decision after reset is ignored, and
+       Normal needs eight consecutive above decisions.
+     - ``above_after_stop_v`` of the offset bench. The cocotb case that holds above high through reset comes
+       with the logic bench.
+   * - 5
+     - The slow-switching drop was half the true value.
+     - minor
+     - The budget and the model use (3 I1 + I2)/(16 f C) and (I1 + 3 I2)/(16 f C) plus the feed and charge
+       paths.
+     - ``tests/test_model.py`` against the hand-solved charge balance. ``model_agreement`` comes with the model
+       bench.
+   * - 6
+     - The digital-supply budget was low by 1.5 to 2 times, and plain inverter chains for the dead time would
+       cost 17.6 uW.
+     - minor
+     - A budget of 8 uW at 2 MHz, delay cells of at most 60 fJ an edge and our own low-power flip-flops.
+     - ``digital_power``, and the function bench's ``pclock_uw`` and ``pdriver_uw``.
+   * - 7
+     - The offset budget left out the latch, and 0.35 um divider units were too narrow.
+     - minor
+     - The latch term is in the budget and the divider units are 0.69 um wide.
+     - ``comparator_offset``.
+   * - 8
+     - The strobe had no gate, so the comparator would run after done.
+     - minor
+     - The clock generator takes sense_enable and gates the strobe with it.
+     - ``strobe_after_done_v`` of the startup bench, and ``digital_power``.
+   * - 9
+     - Forced High above Vin 0.8 V puts 2 Vin on the top plates.
+     - minor
+     - None in the circuit, because the force pins must be able to override the calibration. The datasheet
+       limits High to Vin 0.8 V and no bench forces High above it.
+     - The datasheet's operating table (not written yet).
+   * - 10
+     - The CPU budget was low.
+     - minor
+     - The plan expects 20 to 30 minutes for a whole CI run on eight cores.
+     - The CI time in each closing note.
+   * - 11
+     - No binding row needed the real comparator to report below at slow and cold, so a comparator stuck
+       at 1 or tripping at 0.75 V on Vout1 at ss_cold would pass every row while the chip kept Normal at
+       Vin 0.6 V.
+     - serious
+     - The steady bench takes every decision from the core's own transistor comparator, strobed at 2 MHz, at
+       all nine corner and Vin points, and measures the pick only after the strobe has stopped.
+     - The steady bench's rows at every corner and Vin (``vout1_low`` fails if Normal is kept at 0.6 V).
