@@ -129,8 +129,8 @@ let clk_logic_stops = (c_off lt 0.1 * vv) * (c_again gt vh)
 meas tran qa when v(ph0)=$&vh rise=1 td=12000n > /dev/null
 meas tran qb when v(ph0)=$&vh rise=5 td=12000n > /dev/null
 let phase_period_div2_us = (qb - qa) / 4 * 1e6
-meas tran wa when v(ph0)=$&vh rise=1 td=18500n > /dev/null
-meas tran wb when v(ph0)=$&vh rise=4 td=18500n > /dev/null
+meas tran wa when v(ph0)=$&vh rise=1 td=17500n > /dev/null
+meas tran wb when v(ph0)=$&vh rise=4 td=17500n > /dev/null
 let phase_period_div4_us = (wb - wa) / 3 * 1e6
 
 * ---- whole run after enable: shortest ph high time (a runt shows here) and overlap

@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 * Vout1 ramp, 2 mV/us so that each 2 MHz decision sees 1 mV more
-vramp ramp 0 pwl(0 1.00 2u 1.00 52u 1.10 60u 1.10)
+vramp ramp 0 pwl(0 1.015 2u 1.015 37u 1.085 45u 1.085)
 rramp ramp vout1 1k
 
 * divider under test
@@ -19,15 +19,18 @@ vref ref 0 0.6
 rref ref vref 10k
 xref_filter vref 0 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
-* strobe, 108 pulses, last falling edge at 54 us
-vstrobe strobe_source 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n 108)
+* strobe, 76 pulses, last falling edge at 38 us
+vstrobe strobe_source 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n 76)
 rstrobe strobe_source strobe 100
 
 * comparator and its load
 xcomparator sense vref strobe vdd 0 above comparator
 xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
-.tran 2n 60u
+* The default reltol resolves the latch's small start-up imbalance so poorly that single
+* decisions came out wrong by tens of mV, so the bench tightens it.
+.option reltol=1e-4
+.tran 2n 44u
 .save v(vout1) v(sense_lag) v(above)
 
 .control
@@ -52,7 +55,7 @@ let lag_mv = lag * 1000
 echo "filter_lag_mv = $&lag_mv"
 
 * clear after the strobe stops
-meas tran above_after_stop_v find v(above) at=59.5u
+meas tran above_after_stop_v find v(above) at=43.5u
 .endc
 
 .end

@@ -8,9 +8,9 @@
 * The ring clock is clk_in gated (latch clock gate) by a tick enable: every edge (/1),
 * every second edge (/2) or every fourth edge (/4) of clk_in.
 * Ring: four flip-flops, D0 = NOR(Q0,Q1,Q2), Dk = Q(k-1): self-correcting one-hot,
-* reset to 1000 while the retimed enable is low.
+* reset to 0001 while the retimed enable is low (the first tick after enable gives ph0).
 * ph_k = Q_k and en_s, with its rising edge delayed by a current-starved cell biased from
-* a long-channel PMOS current source (about 70 nA at tt), so the dead time is the cell delay.
+* a long-channel NFET current source (about 140 nA at tt), so the dead time is the cell delay.
 *
 * All devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, w and l in um, junctions given.
 * Minimum device: w=0.42 l=0.15, ad=as=0.1218 pd=ps=1.42.
@@ -111,11 +111,12 @@ XK2 q s1 vbn vbp vdd vss clkgen_keep
 .ends
 
 * ---------------------------------------------------------------- bias and delay
-* Bias: a diode PFET (vbp) fed by 40 long NFETs in series (gates at vdd), about 70 nA at tt.
-* The stack current moves less over the corners than a PFET stack's (it sets the dead time).
-* A quarter-size PFET mirror feeds a diode NFET (vbn, about 20 nA) for the keepers.
+* Bias: a diode PFET (vbp, l=0.5) fed by 20 long NFETs in series (w=0.42 l=19, gates at vdd),
+* about 140 nA at tt. An NFET stack's current moves less over the corners than a PFET stack's,
+* and it sets the dead time. A PFET mirror (l=4) feeds a diode NFET (vbn, about 20 nA)
+* for the keepers only.
 .subckt clkgen_bias vbn vbp vdd vss
-XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1 vbp vdd s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 s1 vdd s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -136,39 +137,18 @@ XMS16 s15 vdd s16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd
 XMS17 s16 vdd s17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS18 s17 vdd s18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS19 s18 vdd s19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS20 s19 vdd s20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS21 s20 vdd s21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS22 s21 vdd s22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS23 s22 vdd s23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS24 s23 vdd s24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS25 s24 vdd s25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS26 s25 vdd s26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS27 s26 vdd s27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS28 s27 vdd s28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS29 s28 vdd s29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS30 s29 vdd s30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS31 s30 vdd s31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS32 s31 vdd s32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS33 s32 vdd s33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS34 s33 vdd s34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS35 s34 vdd s35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS36 s35 vdd s36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS37 s36 vdd s37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS38 s37 vdd s38 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS39 s38 vdd s39 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS40 s39 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS20 s19 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMMP vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* Delay cell: a falls -> x rises through a starved PFET (mirror of vbp, m=MR)
-* -> y falls after the delay; a rises -> x falls at once -> y rises.
-* The second stage is a long-channel inverter (l=1), which limits its crowbar current
-* while x ramps slowly.
+* Delay cell: a falls -> x rises through a starved PFET (m=8 copies of the vbp diode,
+* about 1.1 uA at tt) -> y falls after the delay; a rises -> x falls at once -> y rises.
+* The second stage has l=0.5, which limits its crowbar current while x ramps slowly.
 .subckt clkgen_dly a y vbp vdd vss
 XM1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2 x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2 x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3 x a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,60 @@
+# gamut-rail
+
+gamut-rail is a dual-output switched-capacitor supply for a wearable or implanted sensor chip, built on SKY130 and
+fed by an on-chip photovoltaic stack. It takes the stack's terminal, 0.6 to 1.0 V, and makes Vout1 near 1.1 V
+(10 uA) and Vout2 near 0.4 V (5 uA) from one power stage. Four 100 pF MIM flying capacitors rotate through four
+roles, so that in every phase two of them charge from Vin in series, one feeds Vout1 stacked on Vin and one feeds
+Vout2 alone. Normal mode gives 3/2 and 1/2 of Vin, High mode 2 and 1. At start-up a small piece of logic picks the
+mode and the lowest of three switching frequencies (2, 1 or 0.5 MHz) that keeps Vout1 above 1.05 V, then raises
+done and stops its own clock.
+
+The four-phase rotation series-parallel topology follows "Power Management Using Photovoltaic Cells for
+Implantable Devices" (IEEE Access, 2018), Section II. The photovoltaic model follows "Energy-Efficient Start-up
+Power Management for Batteryless Biomedical Implant Devices" (Proc. IEEE ICECS, 2018), Section II-A.
+
+## Block diagram
+
+```
+ PV stack --- vin ---+--- Cin 200 pF
+                     |
+ clk_in 8 MHz --> clock_generator --ph[3:0]--> switch_driver --44 gates--> power_stage ---+--- vout1 (Cout1 200 pF)
+                   ^ div_sel   | clk_logic         ^ mode                 24 switches     +--- vout2 (Cout2 200 pF)
+                   |           | strobe            |                      4 x 100 pF      |
+                   |           v                   |                                      |
+            calibration (SystemVerilog, d_cosim) <-- above -- comparator <-- sense -- sense_divider <-- vout1
+                   ^ enable, force pins                        ^ vref 0.6 V
+```
+
+| Block | File | Contents |
+|---|---|---|
+| power_stage | `netlist/power_stage.spice` | 20 transmission gates (nfet_01v8_lvt, pfet_01v8), 4 NMOS ground switches, four 100 pF cap_mim_m3_1 arrays |
+| switch_driver | `netlist/switch_driver.spice` | phase router and gate drivers, both polarities for every transmission gate |
+| clock_generator | `netlist/clock_generator.spice` | input buffer, divider by 1, 2 or 4, one-hot ring of four flip-flops, non-overlap delay cells, logic clock and gated strobe |
+| comparator | `netlist/comparator.spice` | PMOS-input StrongARM with an SR latch that clears while its clock is stopped |
+| sense_divider | `netlist/sense_divider.spice` | seven res_xhigh_po units (4/7) with a MIM filter |
+| gamut_rail_core | `netlist/gamut_rail_core.spice` | the analog core, rail capacitors and the reference filter |
+| gamut_rail | `netlist/gamut_rail.spice` | the core and the calibration logic |
+| calibration | `rtl/calibration.sv`, `netlist/calibration.spice` | start-up logic, run in ngspice through d_cosim with Verilator |
+
+Estimated wire loads (the MIM bottom plates to substrate among them) live in `netlist/wire_loads.spice`, which the
+core includes, so that a drawn stage can drop them.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine, given the tools below:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the logic's co-simulation library and runs the whole core at typical (function bench), printing its figures |
+| `make test` | the unit tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make gmid` | device and switch-conductance tables from the kit's models, in `doc/gmid_tables.md` |
+| `make picks` | the logic's pick against the steady bench's pick at Vin 0.6 and 1.0 V, tt and ff_hot, in `doc/calibration_picks.md` |
+
+The project needs ngspice 45 with its `vlnggen` command, Verilator, Python 3 with pytest, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at
+every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list in `signoff/pending`, which CI prints.
