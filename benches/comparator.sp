@@ -43,11 +43,11 @@ run
 let vdd_value = @vsupply_b[dc]
 let half = vdd_value / 2
 
-* divider ratio, which also catches a false operating point of the poly resistors
+* divider ratio from the unloaded copy, which also catches a false operating point of the poly resistors
 meas tran vout1_start find v(vout1) at=1.9u
 meas tran sense_start find v(sense) at=1.9u
 meas tran lag_start find v(sense_lag) at=1.9u
-let divider_ratio = sense_start / vout1_start
+let divider_ratio = lag_start / vout1_start
 echo "divider_ratio = $&divider_ratio"
 
 * trip point, with the filter lag of the ramp taken out
@@ -56,11 +56,14 @@ let strobe_index = floor((above_rise - 0.25u) / 0.5u)
 let strobe_time = 0.25u + 1n + strobe_index * 0.5u
 meas tran vout1_trip find v(vout1) at=$&strobe_time
 meas tran lag_trip find v(sense_lag) at=$&strobe_time
-let lag_ratio = lag_start / vout1_start
-let trip = lag_trip / lag_ratio
+let trip = lag_trip / divider_ratio
 let trip_mv = (trip - 1.05) * 1000
 echo "trip_vout1_v = $&trip"
 echo "trip_offset_mv = $&trip_mv"
+
+* filter delay of the divider, from its lag behind the 2 mV/us ramp
+let filter_delay_us = (vout1_trip - trip) / 2e-3
+echo "filter_delay_us = $&filter_delay_us"
 
 * decision delay at 10 mV, both directions
 meas tran delay_fall trig v(strobe_b) val=$&half rise=11 targ v(above_b) val=$&half td=5.2u fall=1

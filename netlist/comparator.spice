@@ -1,25 +1,23 @@
-* PMOS-input StrongARM comparator with SR latch and stopped-clock clear
+* PMOS-input StrongARM comparator with set-reset latch and stopped-clock clear
 
 .subckt comparator inp inn clk vdd vss above
 
-* clock buffer
+* clock buffer, minimum size, it drives about 7 fF
 xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail
-* Long tail limits the pair current at ff_hot, so the pair stays in moderate inversion for gain.
+* L = 0.5 caps the pair current at ff_hot, so the pair stays near moderate inversion (gm/ID about 9 at tt).
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * input pair
-* W L = 6 um2 for 3.4 mV pair sigma. At ss_cold Vsg is about Vt, so gm/ID is near 19.
+* W L = 6 um2 gives 3.4 mV pair sigma. W/L = 6 keeps ss_cold decisions near 40 ns, where Vsg is about Vt.
 xin_p p inp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xin_n n inn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* regeneration pair, PMOS
+* regeneration pairs, 0.42/0.5 for about 21 mV latch sigma, which the pre-gain divides down
 xlat_pp outp outn p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlat_pn outn outp n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* regeneration pair, NMOS
 xlat_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlat_nn outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -30,21 +28,28 @@ xrst_outp outp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xrst_outn outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverters
+* outn rises when inp is above inn, because the inn device then carries more current.
 xinv_p outp vdd vss reset_b comparator_inverter
 xinv_n outn vdd vss set_b comparator_inverter
 
 * set-reset latch
+* A set from the StrongARM wins over clear_b, so a clear still asserted at the first new strobe is harmless.
 xlatch_q set_b state_b vdd vss state comparator_nand2
 xlatch_qb reset_b state clear_b vdd vss state_b comparator_nand3
 xout state_b vdd vss above comparator_inverter
 
 * clear timer
-* The stack of long PMOS devices charges node timer through its own distributed channel, so the
-* clear delay tracks L squared over mobility and moves little across corners. Each strobe resets it.
+* The stack is a current source of about 20 nA that charges the timer cap while clk is low, and
+* every strobe empties it. With the strobe stopped, clear_b falls after 1.2 to 1.9 us over the corners.
 xtimer_rst timer clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtimer vdd vss timer comparator_timer_stack
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
-xclear_n clear_b timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clear detector
+* Two series NMOS raise its threshold, because the timer node reaches about 0.45 V
+* between strobes at ff_hot.
+xclear_n1 clear_b timer clear_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclear_n2 clear_mid timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclear_p clear_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends comparator
@@ -70,8 +75,8 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends comparator_nand3
 
-* Forty devices of 0.42/7.8 in series, gates on vss. Longer single devices fall in a bin whose
-* model fails its parameter check at ss, so the stack stays below L = 8.
+* Forty devices of 0.42/7.8 in series, gates on vss. Devices longer than 8 um fall in a bin whose
+* model fails its parameter check at ss, so the stack is made of short ones.
 .subckt comparator_timer_stack vdd vss out
 x1 s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 x2 s2 vss s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
