@@ -47,9 +47,9 @@ xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 .tran 5n {t_end}
 .save v(supply_src) v(target) v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0) v(xtop.xcore.strobe) v(enable)
 
-.meas tran mode_final find v(mode) at=t_end
-.meas tran freq1_final find v(freq1) at=t_end
-.meas tran freq0_final find v(freq0) at=t_end
+.meas tran mode_final find v(mode) at='t_end - 10n'
+.meas tran freq1_final find v(freq1) at='t_end - 10n'
+.meas tran freq0_final find v(freq0) at='t_end - 10n'
 .meas tran vin_end_v avg v(vin) from='t_end - 4u' to=t_end
 .meas tran vout1_end_v avg v(vout1) from='t_end - 4u' to=t_end
 .meas tran vout2_end_v avg v(vout2) from='t_end - 4u' to=t_end
