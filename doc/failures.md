@@ -14,3 +14,45 @@ threshold there with body effect. Widening alone would take about 70 um a switch
 A deck with `.tran` in the netlist and `run` in its `.control` block runs the transient again in batch mode after the
 block ends, and the second pass prints its parameter measures as failed. Fix: the block ends with `quit`, and the
 Vin check takes its own `meas` inside the block.
+
+## Comparator decided with the wrong polarity
+
+The latch was first set from the wrong StrongARM output. With a PMOS input pair the side whose gate is lower carries
+more current, so when inp is above inn it is the inn side that rises. Fix: the two inverters into the latch were
+swapped.
+
+## Clear timer of the comparator tripped within one low phase
+
+The long PMOS stack was expected to set the delay by itself, but in saturation its inner nodes sit near vdd and the
+timer node reached 1.4 V in 250 ns. Fix: a 55 fF MIM cap on the node, so that the stack acts as a current source into
+it, and forty devices in series instead of twenty, which brought the current from 63 nA to about 20 nA.
+
+## Long PMOS devices failed the model check at ss
+
+A 0.42/20 um pfet_01v8 falls into a model bin whose pclm goes negative at the ss corner. Fix: the timer stack uses
+7.8 um devices.
+
+## Comparator decisions wrong at the default reltol
+
+With ngspice's default reltol the latch resolved its small starting imbalance too coarsely. The nominal trip came
+out 25 mV low and one mismatch sample tripped 50 mV low. Fix: the offset and comparator benches set reltol to 1e-4.
+The core benches keep the default, because their decisions are taken with Vout1 at least 60 mV from the threshold.
+
+## Co-simulation library had an empty name
+
+`ngspice vlnggen` names its output after the first `.v` file among its arguments, and with SystemVerilog sources
+alone it wrote `.so`. It also exits 0 when Verilator fails. Fix: the make rule renames the library, and its last step
+fails when the library is missing, which stops make on a broken build.
+
+## Startup bench measures out of order
+
+The first startup deck used `.meas` windows that start at another measure's result (`from='t_done + 1u'`), which
+ngspice can't evaluate at parse time, and the run stopped with a fatal error. Fix: those measures are taken inside the
+`.control` block after the run, with the times passed as vectors.
+
+## Planted fault voided its own run
+
+The first planted router fault (feeds swapped between the two outputs) shorted the rails through the stage and
+pulled Vin down to 0.55 V, so the run was void rather than failed, and a void run catches nothing. Fix: the planted
+fault is now a polarity slip on the series links, which opens the charge path and fails the window by 35 mV while Vin
+stays within 10 mV of its target.
