@@ -14,7 +14,8 @@ clock_generator block bench: dead time, periods, power, clock gates, divider cha
 *   10.65          div_sel -> 1 (/2), ph0 period 1 us
 *   17.15          div_sel -> 2 (/4), ph0 period 2 us
 *   25.65          div_sel -> 0 (/1)
-*   the shortest ph high time over the whole run after enable catches any runt phase.
+*   the shortest ph high time over the whole run after enable catches any runt phase,
+*   and the shortest clk_logic and strobe pulses any glitch of the clock gates.
 
 .param tstop=27.5u
 .csparam vdd={vdd}
@@ -150,6 +151,26 @@ foreach p ph0 ph1 ph2 ph3
   end
 end
 let ph_min_high_ns = hmin * 1e9
+* the same for the gated clocks: no glitch, whole pulses only
+let hm = vector(2)
+let k = 0
+foreach p clk_logic strobe
+  let hmin = 1
+  let t = 100n
+  while t < 26600n
+    meas tran tr when v($p)=$&vh rise=1 td=$&t > /dev/null
+    meas tran tf when v($p)=$&vh fall=1 td=$&tr > /dev/null
+    let hh = tf - tr
+    if hh < hmin
+      let hmin = hh
+    end
+    let t = tf
+  end
+  let hm[k] = hmin * 1e9
+  let k = k + 1
+end
+let clk_logic_min_high_ns = hm[0]
+let strobe_min_high_ns = hm[1]
 let ph_pulses = np
 let hi0 = v(ph0) gt vh
 let hi1 = v(ph1) gt vh
@@ -172,6 +193,8 @@ print clk_logic_stops
 print phase_period_div2_us
 print phase_period_div4_us
 print ph_min_high_ns
+print clk_logic_min_high_ns
+print strobe_min_high_ns
 print ph_pulses
 print overlap_ns
 .endc

@@ -1,19 +1,4 @@
-* clock_generator: four-phase non-overlapping clock generator for gamut-rail (SKY130, transistor level)
-*
-* clk_in (8 MHz) -> input buffer -> ripple counter A (clk/2), B (clk/4)
-* B is the logic clock; clk_logic = B gated by logic_clock_enable (latch clock gate),
-* strobe = clk_logic gated by sense_enable (latch clock gate).
-* div_sel and enable are retimed on the falling edge of B (the counter wrap, state 3 -> 0),
-* an edge at which every divisor ticks, so a new divisor starts and ends on whole ring periods.
-* The ring clock is clk_in gated (latch clock gate) by a tick enable: every edge (/1),
-* every second edge (/2) or every fourth edge (/4) of clk_in.
-* Ring: four flip-flops, D0 = NOR(Q0,Q1,Q2), Dk = Q(k-1): self-correcting one-hot,
-* reset to 0001 while the retimed enable is low (the first tick after enable gives ph0).
-* ph_k = Q_k and en_s, with its rising edge delayed by a current-starved cell biased from
-* a long-channel NFET current source (about 140 nA at tt), so the dead time is the cell delay.
-*
-* All devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, w and l in um, junctions given.
-* Minimum device: w=0.42 l=0.15, ad=as=0.1218 pd=ps=1.42.
+* gamut-rail clock generator: divider, one-hot ring and non-overlapping phases
 
 * ---------------------------------------------------------------- basic gates
 .subckt clkgen_inv a y vdd vss
@@ -111,12 +96,21 @@ XK2 q s1 vbn vbp vdd vss clkgen_keep
 .ends
 
 * ---------------------------------------------------------------- bias and delay
-* Bias: a diode PFET (vbp, l=0.5) fed by 20 long NFETs in series (w=0.42 l=19, gates at vdd),
-* about 140 nA at tt. An NFET stack's current moves less over the corners than a PFET stack's,
+* Bias: a diode PFET (vbp; a 3 x 3 series-parallel array of w=0.42 l=0.5 units, so its mismatch
+* is a third of one unit's) fed by 22 long NFETs in series (w=0.42 l=19, gates at vdd),
+* about 130 nA at tt. An NFET stack's current moves less over the corners than a PFET stack's,
 * and it sets the dead time. A PFET mirror (l=4) feeds a diode NFET (vbn, about 20 nA)
 * for the keepers only.
 .subckt clkgen_bias vbn vbp vdd vss
-XMDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP0_0 dp0_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP0_1 dp0_2 vbp dp0_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP0_2 vbp vbp dp0_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP1_0 dp1_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP1_1 dp1_2 vbp dp1_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP1_2 vbp vbp dp1_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP2_0 dp2_1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP2_1 dp2_2 vbp dp2_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP2_2 vbp vbp dp2_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1 vbp vdd s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 s1 vdd s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,18 +131,28 @@ XMS16 s15 vdd s16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd
 XMS17 s16 vdd s17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS18 s17 vdd s18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS19 s18 vdd s19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS20 s19 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS20 s19 vdd s20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS21 s20 vdd s21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS22 s21 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMMP vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* Delay cell: a falls -> x rises through a starved PFET (m=8 copies of the vbp diode,
-* about 1.1 uA at tt) -> y falls after the delay; a rises -> x falls at once -> y rises.
+* Delay cell: a falls -> x rises through a starved PFET (eight separate w=0.42 l=0.5 units,
+* each a copy of a diode unit, about 1 uA in all at tt) -> y falls after the delay;
+* a rises -> x falls at once -> y rises.
 * The second stage has l=0.5, which limits its crowbar current while x ramps slowly.
 .subckt clkgen_dly a y vbp vdd vss
 XM1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2 x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2a x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2b x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2c x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2d x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2e x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2f x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2g x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2h x vbp p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3 x a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM5 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
