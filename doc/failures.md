@@ -56,3 +56,27 @@ The first planted router fault (feeds swapped between the two outputs) shorted t
 pulled Vin down to 0.55 V, so the run was void rather than failed, and a void run catches nothing. Fix: the planted
 fault is now a polarity slip on the series links, which opens the charge path and fails the window by 35 mV while Vin
 stays within 10 mV of its target.
+
+## Dead-time cell limited by a long channel gave almost no delay
+
+A long NFET with its gate at vdd as the current limiter of the delay cell gave 0.05 to 0.15 ns instead of several ns,
+because its large channel charge fed the slow node at once. Fix: the cell is starved through mirror transistors
+biased near threshold, where the channel holds little charge.
+
+## Dead time spread too far over the corners
+
+A PMOS current source for the delay bias spread the dead time by about 2.3 times from ss_cold to ff_hot, because its
+current rose steeply with supply and process. Fix: a stack of 22 long NFETs with their gates at vdd feeds a PMOS
+diode, which gives about 1.9 times over the corners (4.2 to 7.9 ns).
+
+## Dead time moved with limiter length
+
+The delay grew 40% when the limiter went from 0.5 to 0.6 um, and fell with large copy counts. The mirror's diode and
+limiter had different lengths, so their ratio moved with the corner, and a large drain node shared its charge with
+the slow node. Fix: matched 0.42/0.5 units, with the switch at the supply and the limiter next to the slow node.
+
+## Dead-time mismatch of 30%
+
+The bias diode was one small device and the limiters were written with m=8, which share one mismatch draw in
+simulation. Fix: a 3 x 3 array of diode units and eight separate limiter transistors, which gave 8 to 9% sigma in a
+30-seed run of one phase cell.
