@@ -41,7 +41,30 @@ core includes, so that a drawn stage can drop them.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/gamut_rail.toml` in the CI run on a clean clone of commit 957bed8.
+Each is from the schematic, with estimated wire loads; the stage is not drawn or extracted yet. The whole table is in
+`doc/results.md`, and what is still open is in `signoff/pending`.
+
+| Row | Figure | Limit | Worst corner | Status |
+|---|---|---|---|---|
+| function_typical | 139.7 mV window margin | at least 0 | tt | met |
+| function_corners | 133.8 mV window margin | at least 0 | ss_cold | met |
+| startup_time | 31.4 us to done with Vout1 above 0.95 V | at most 50 us | ff_hot | met |
+| vout1_low | 1.132 V | at least 0.95 V | ss_cold, Vin 0.8 V | met |
+| vout1_high | 1.474 V | at most 1.60 V | ff_hot, Vin 1.0 V | met |
+| vout2_low | 0.364 V | at least 0.25 V | ss_cold, Vin 0.8 V | met |
+| vout2_high | 0.585 V | at most 0.80 V | tt, Vin 0.6 V | met |
+| efficiency | 54.7% (76.2% at tt) | at least 50% | ff_hot, Vin 0.8 V | met |
+| efficiency_stretch | 76.2% | at least 65% | tt, Vin 0.8 V | met (stretch) |
+| ripple | 13.1 mV | at most 50 mV | ff_hot, Vin 0.6 V | met |
+| digital_power | 7.65 uW | at most 10 uW | tt | met |
+| comparator_offset | 6.2 mV sigma, 40 samples | at most 10 mV | tt | met |
+| comparator_trip (own row) | 5.8 mV from 1.05 V | within 30 mV | ff_hot | met |
+| switch_resistance (own row) | 16.3 kOhm (tin near 0.9 V) | at most 3 kOhm | ss_cold | missed, pending |
+| model_agreement, logic and flow rows | | | | not built, pending |
+
+At every corner and Vin the steady bench, which takes its decisions from the core's own comparator, picks High at
+0.5 MHz for Vin 0.6 V and Normal at 0.5 MHz for 0.8 and 1.0 V.
 
 ## Using it
 

@@ -80,3 +80,12 @@ the slow node. Fix: matched 0.42/0.5 units, with the switch at the supply and th
 The bias diode was one small device and the limiters were written with m=8, which share one mismatch draw in
 simulation. Fix: a 3 x 3 array of diode units and eight separate limiter transistors, which gave 8 to 9% sigma in a
 30-seed run of one phase cell.
+
+## Clock generator miscounted at ff_hot inside the core
+
+In the steady bench at ff_hot, Vin 0.8 V and div_sel 2, clk_logic and the strobe ran at 375 ns instead of 500 ns,
+the ring at three input clocks instead of four, and the comparator returned eight below decisions with Vout1 at
+1.17 V, so the rule picked 1 MHz. The clock generator alone gave 500 ns at the same corner, and the same core run
+with reltol 1e-4 gave 500 ns, 2 us phases and eight above decisions. The cause is ngspice's default reltol of 1e-3,
+which is too coarse for the transmission-gate flip-flops with their starved keepers and for the comparator's latch.
+Fix: every bench of the configuration runs at reltol 1e-4.

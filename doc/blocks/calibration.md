@@ -76,7 +76,7 @@ The library is built from source by
 
     make -f cosim/cosim.mk cosim
 
-which runs `ngspice vlnggen` with Verilator's `-Wall` in build/cosim and leaves `build/cosim/calibration.so`. The top Makefile is expected to include the fragment. vlnggen names its output after a `.v` argument and finds none among `.sv` sources, so it writes `.so`, which the rule renames. It also exits with 0 when Verilator fails, so the rule relies on the missing file to stop make. A build takes about 10 s.
+which `make sim` and `make test` call too. It runs `ngspice vlnggen` with Verilator's `-Wall` in build/cosim and leaves `build/cosim/calibration.so`. vlnggen names its output after a `.v` argument and finds none among `.sv` sources, so it writes `.so`, which the rule renames. It also exits with 0 when Verilator fails, so the rule relies on the missing file to stop make. A build takes about 10 s.
 
 `netlist/calibration.spice` holds the subcircuit
 
