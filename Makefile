@@ -3,6 +3,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gamut_rail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include cosim/cosim.mk
 
@@ -14,9 +15,10 @@ all: cosim
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
+# unit tests, then every configuration in signoff/, whole
 test: cosim
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid --summary doc/gmid_tables.md
