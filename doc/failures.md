@@ -88,4 +88,7 @@ the ring at three input clocks instead of four, and the comparator returned eigh
 1.17 V, so the rule picked 1 MHz. The clock generator alone gave 500 ns at the same corner, and the same core run
 with reltol 1e-4 gave 500 ns, 2 us phases and eight above decisions. The cause is ngspice's default reltol of 1e-3,
 which is too coarse for the transmission-gate flip-flops with their starved keepers and for the comparator's latch.
-Fix: every bench of the configuration runs at reltol 1e-4.
+A configuration with every bench at reltol 1e-4 was tried. It roughly doubled the run time, so that the startup bench
+ran past its 40-minute limit under a loaded machine, and it was taken back out. The benches still run at the default,
+the comparator's own benches excepted, and the ff_hot pick at Vin 0.8 V stays at 1 MHz. This is listed as pending
+until the runs are made cheaper and the tighter reltol fits in CI.
