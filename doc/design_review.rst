@@ -40,7 +40,8 @@ test or run that covers it now. A second reading of the plan added the case at t
      - In High the logic waits at 2 MHz for eight consecutive above decisions (timeout 40 us), and each
        frequency step waits 6 us before its eight decisions.
      - ``make picks`` (startup against steady at Vin 0.6 and 1.0 V, tt and ff_hot), recorded in
-       ``doc/calibration_picks.md``. The cocotb case with a slowly rising Vout1 comes with the logic bench.
+       ``doc/calibration_picks.md``. It has no complete run yet, and stays pending. The cocotb case with a slowly
+       rising Vout1 comes with the logic bench.
    * - 4
      - After done the strobe stops and the SR latch holds above = 1. A later enable pulse at Vin 0.6 V reads
        the stale 1 and keeps Normal, which leaves Vout1 below its window.

@@ -63,8 +63,10 @@ Each is from the schematic, with estimated wire loads; the stage is not drawn or
 | switch_resistance (own row) | 16.3 kOhm (tin near 0.9 V) | at most 3 kOhm | ss_cold | missed, pending |
 | model_agreement, logic and flow rows | | | | not built, pending |
 
-At every corner and Vin the steady bench, which takes its decisions from the core's own comparator, picks High at
-0.5 MHz for Vin 0.6 V and Normal at 0.5 MHz for 0.8 and 1.0 V.
+The steady bench takes its decisions from the core's own comparator. It picks High at 0.5 MHz for Vin 0.6 V and
+Normal at 0.5 MHz for 0.8 and 1.0 V at every corner but one. At ff_hot and Vin 0.8 V it picks Normal at 1 MHz,
+because at ngspice's default reltol the 0.5 MHz run reads false below decisions; a run of that point at reltol 1e-4
+reads above and would keep 0.5 MHz (`doc/failures.md`, and the pending row reltol).
 
 ## Using it
 
