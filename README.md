@@ -41,7 +41,7 @@ core includes, so that a drawn stage can drop them.
 
 ## Results
 
-The figures below come from `signoff run signoff/gamut_rail.toml` in the CI run on a clean clone of commit 957bed8.
+The figures below come from `signoff run signoff/gamut_rail.toml` in the CI run on a clean clone of commit 664e7f5.
 Each is from the schematic, with estimated wire loads; the stage is not drawn or extracted yet. The whole table is in
 `doc/results.md`, and what is still open is in `signoff/pending`.
 

@@ -6,7 +6,7 @@ writes its table over this file.
 
 No complete run is recorded yet. The one attempt of this session ran its four startup points with every bench at
 reltol 1e-4, next to a CI run on the same machine, and all four hit the bench's 40-minute limit before they finished,
-so they gave no pick. The steady bench's own picks at these points, from the CI run of commit 957bed8 at the default
+so they gave no pick. The steady bench's own picks at these points, from the CI runs of commits 957bed8 and 664e7f5 at the default
 reltol, are below for reference. They are not a comparison with the logic.
 
 | Corner | Vin (V) | Steady bench's pick | Logic's pick |

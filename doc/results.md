@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by `signoff run signoff/gamut_rail.toml` (its spec/table.md), copied unchanged from the CI run on a clean clone of commit 957bed8. Every figure is from the schematic with estimated wire loads; nothing is extracted yet.
+Written by `signoff run signoff/gamut_rail.toml` (its spec/table.md), copied unchanged from the CI run on a clean clone of commit 664e7f5 (the run of 957bed8 gave the same table). Every figure is from the schematic with estimated wire loads; nothing is extracted yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
