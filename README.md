@@ -54,7 +54,7 @@ Each is from the schematic, with estimated wire loads; the stage is not drawn or
 | vout1_high | 1.474 V | at most 1.60 V | ff_hot, Vin 1.0 V | met |
 | vout2_low | 0.364 V | at least 0.25 V | ss_cold, Vin 0.8 V | met |
 | vout2_high | 0.585 V | at most 0.80 V | tt, Vin 0.6 V | met |
-| efficiency | 54.7% (76.2% at tt) | at least 50% | ff_hot, Vin 0.8 V | met |
+| efficiency | 54.7% (76.2% at tt) | at least 50% | ff_hot, Vin 0.8 V, at the 1 MHz pick below | met |
 | efficiency_stretch | 76.2% | at least 65% | tt, Vin 0.8 V | met (stretch) |
 | ripple | 13.1 mV | at most 50 mV | ff_hot, Vin 0.6 V | met |
 | digital_power | 7.65 uW | at most 10 uW | tt | met |
