@@ -92,3 +92,14 @@ A configuration with every bench at reltol 1e-4 was tried. It roughly doubled th
 ran past its 40-minute limit under a loaded machine, and it was taken back out. The benches still run at the default,
 the comparator's own benches excepted, and the ff_hot pick at Vin 0.8 V stays at 1 MHz. This is listed as pending
 until the runs are made cheaper and the tighter reltol fits in CI.
+
+## Steady bench could not find its kit cell
+
+The steady command's own decks instantiate sky130_fd_sc_hd__buf_1 as the logic's input load, but the netlist that
+signoff hands a command bench holds only the cells the bench lists, so ngspice stopped on an unknown subcircuit.
+Fix: the bench lists the kit cell among its cells.
+
+## Startup draw chosen by a ternary of two functions
+
+`.param idraw={vin < 0.7 ? draw_high(...) : draw_normal(...)}` expanded only one of the two `.func` calls, and the
+run stopped on an undefined parameter. Fix: each draw is its own parameter and the ternary picks between them.
