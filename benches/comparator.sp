@@ -44,7 +44,9 @@ xload_b above_b 0 0 vdd_b vdd_b load_out_b sky130_fd_sc_hd__buf_1
 
 .option reltol=1e-4
 .option klu
-.tran 2n 44u 0 20n
+* The largest step is 1 ns. With 20 ns the set-reset latch could flip within a single step while
+* both its inputs were idle, and at ss and 0 C the trip point came out up to 25 mV early.
+.tran 2n 44u 0 1n
 .save v(vout1) v(sense) v(sense_lag) v(above_a) v(strobe_b) v(above_b) i(vsupply_b)
 
 .control
@@ -59,10 +61,26 @@ meas tran lag_start find v(sense_lag) at=1.9u
 let divider_ratio = lag_start / vout1_start
 echo "divider_ratio = $&divider_ratio"
 
+* first strobe that decides above
+* above is read just before the next strobe edge, as the logic reads it, so a short glitch on
+* above_a during a slow decision is not taken for a trip.
+let strobe_index = 0
+let trip_index = -1
+while strobe_index < 76
+  let sample_time = 0.25u + (strobe_index + 1) * 0.5u - 2n
+  meas tran above_sample find v(above_a) at=$&sample_time > /dev/null
+  if above_sample > half
+    let trip_index = strobe_index
+    break
+  end
+  let strobe_index = strobe_index + 1
+end
+if trip_index < 0
+  echo Error: no strobe decided above, so the trip point is missing
+end
+
 * trip point, with the filter lag of the ramp taken out
-meas tran above_rise when v(above_a)=$&half rise=1
-let strobe_index = floor((above_rise - 0.25u) / 0.5u)
-let strobe_time = 0.25u + 1n + strobe_index * 0.5u
+let strobe_time = 0.25u + 1n + trip_index * 0.5u
 meas tran vout1_trip find v(vout1) at=$&strobe_time
 meas tran lag_trip find v(sense_lag) at=$&strobe_time
 let trip = lag_trip / divider_ratio

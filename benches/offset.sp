@@ -45,10 +45,24 @@ meas tran vout1_start find v(vout1) at=1.9u
 meas tran lag_start find v(sense_lag) at=1.9u
 let ratio = lag_start / vout1_start
 
-* strobe that first returns above
-meas tran above_rise when v(above)=$&half rise=1
-let strobe_index = floor((above_rise - 0.25u) / 0.5u)
-let strobe_time = 0.25u + 1n + strobe_index * 0.5u
+* first strobe that decides above
+* above is read just before the next strobe edge, as the logic reads it, so a short glitch on
+* above during a slow decision is not taken for a trip.
+let strobe_index = 0
+let trip_index = -1
+while strobe_index < 76
+  let sample_time = 0.25u + (strobe_index + 1) * 0.5u - 2n
+  meas tran above_sample find v(above) at=$&sample_time > /dev/null
+  if above_sample > half
+    let trip_index = strobe_index
+    break
+  end
+  let strobe_index = strobe_index + 1
+end
+if trip_index < 0
+  echo Error: no strobe decided above, so the trip point is missing
+end
+let strobe_time = 0.25u + 1n + trip_index * 0.5u
 meas tran vout1_trip find v(vout1) at=$&strobe_time
 meas tran lag_trip find v(sense_lag) at=$&strobe_time
 let lag = vout1_trip - lag_trip / ratio

@@ -5,8 +5,13 @@
 .include lib/conditions.spice
 
 .param vin=0.8 vdd=1.8
-* Normal picks finish by about 35 us; the High path at low Vin takes longer
+.csparam vsupply={vdd}
+* The run stops t_hold after done rises. t_end only bounds a run whose done never rises: past
+* startup_time's 50 us at Vin 0.8 V, and longer for the High path at low Vin.
 .param t_enable=1u t_end={vin < 0.7 ? 90u : 56u}
+.csparam t_hold=6u
+.csparam t_bound={t_end}
+.csparam t_start={t_enable}
 * lit for the draw of the expected pick: High below 0.7 V, else Normal, both at 0.5 MHz
 .param draw_h={draw_high(vin, 0.5meg)} draw_n={draw_normal(vin, 0.5meg)}
 .param idraw={vin < 0.7 ? draw_h : draw_n}
@@ -49,20 +54,37 @@ xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 * first 4 us in 181 s against 250 s without it.
 .option reltol=1e-4
 .option klu
+
+* With any XSPICE instance in the deck, ngspice replaces trtol (7) by xtrtol, whose default
+* of 1 doubled this run's timepoints against the same core without the logic. 7 puts the
+* bench back on the truncation tolerance of every other bench; doc/simulation.md compares both.
+.option xtrtol=7
 .tran 5n {t_end} 0 20n
 .save v(supply_src) v(enable_src) v(target) v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0) v(xtop.xcore.strobe)
 
-.meas tran mode_final find v(mode) at='t_end - 10n'
-.meas tran freq1_final find v(freq1) at='t_end - 10n'
-.meas tran freq0_final find v(freq0) at='t_end - 10n'
-.meas tran vin_end_v avg v(vin) from='t_end - 4u' to=t_end
-.meas tran vout1_end_v avg v(vout1) from='t_end - 4u' to=t_end
-.meas tran vout2_end_v avg v(vout2) from='t_end - 4u' to=t_end
-
 .control
+* After done rises, nothing moves the setting: the logic has held it for its whole run of
+* decisions and stops the strobe. t_hold (three 0.5 MHz periods, about four output time
+* constants) shows that Vout1 and done stay; the steady bench holds Vout1 at the pick for longer.
+let half = 0.5*vsupply
+stop when time > $&t_start when v(done) > $&half
 run
-let half = v(supply_src)[0]/2
+let t_stopped = time[length(time) - 1]
+if t_stopped < t_bound - 10n
+  delete all
+  let t_stop = t_stopped + t_hold
+  stop when time > $&t_stop
+  resume
+end
 let t_last = time[length(time) - 1]
+let t_final = t_last - 10n
+let t_avg = t_last - 4u
+meas tran mode_final find v(mode) at=$&t_final
+meas tran freq1_final find v(freq1) at=$&t_final
+meas tran freq0_final find v(freq0) at=$&t_final
+meas tran vin_end_v avg v(vin) from=$&t_avg to=$&t_last
+meas tran vout1_end_v avg v(vout1) from=$&t_avg to=$&t_last
+meas tran vout2_end_v avg v(vout2) from=$&t_avg to=$&t_last
 meas tran t_enabled when v(enable_src)=$&half rise=1
 
 * Ready once done is high and Vout1 has last crossed 0.95 V. If either falls back after
@@ -89,8 +111,7 @@ print ready_us
 let t_quiet = t_done + 1u
 meas tran strobe_after_done_v max v(xtop.xcore.strobe) from=$&t_quiet to=$&t_last
 
-let t_check = t_last - 4u
-meas tran vin_check avg v(vin) from=$&t_check to=$&t_last
+meas tran vin_check avg v(vin) from=$&t_avg to=$&t_last
 let vin_miss_mv = 1000*abs(vin_check - v(target)[0])
 if vin_miss_mv > 25
   echo Error: Vin missed its target by more than 25 mV, so this run is void

@@ -5,6 +5,7 @@ LOAD1 = 10e-6
 LOAD2 = 5e-6
 SWITCH_OHM = 1500.0
 GAINS = {0: (1.5, 0.5), 1: (2.0, 1.0)}
+TRIP_V = 0.6 * 7 / 4  # the comparator's trip on Vout1: the 0.6 V reference over the divider's 4/7 tap
 
 
 def drops(mode, frequency, load1=LOAD1, load2=LOAD2, flying=FLYING, switch_ohm=SWITCH_OHM):

@@ -35,23 +35,65 @@ def holds(decisions, needed=NEEDED):
     return False
 
 
-def search(decide):
-    """Walk the start-up sequence. decide(setting) runs that setting and returns its decisions.
+def walk(held):
+    """Walk the start-up sequence. held(setting) says whether that setting holds.
 
-    Returns the picked setting and the list of settings tried, in order.
+    Returns the picked setting and the list of settings asked, in order.
     """
-    tried = []
+    asked = []
 
-    def held(setting):
-        tried.append(setting)
-        return holds(decide(setting))
+    def ask(setting):
+        asked.append(setting)
+        return held(setting)
 
-    mode = 0 if held(Setting(0, 0)) else 1
-    if mode == 1 and not held(Setting(1, 0)):
-        return Setting(1, 0), tried
+    mode = 0 if ask(Setting(0, 0)) else 1
+    if mode == 1 and not ask(Setting(1, 0)):
+        return Setting(1, 0), asked
     picked = Setting(mode, 0)
     for step in (1, 2):
-        if not held(Setting(mode, step)):
+        if not ask(Setting(mode, step)):
             break
         picked = Setting(mode, step)
-    return picked, tried
+    return picked, asked
+
+
+def search(decide):
+    """The walk, where decide(setting) runs that setting and returns its decisions."""
+    return walk(lambda setting: holds(decide(setting)))
+
+
+class Monotonic:
+    """held(setting) for the walk, run only where the answers so far leave it open.
+
+    At one Vin and mode, Vout1 falls as the clock slows: the slow-switching impedance 1/(f C) grows and
+    no other term of the drop shrinks. So a setting that holds implies that every faster setting of its
+    mode holds, and one that fails implies that every slower one fails. run(setting) runs it and says
+    whether it holds; runs lists what was run, in order.
+    """
+
+    def __init__(self, run):
+        self.run = run
+        self.known = {}
+        self.runs = []
+
+    def __call__(self, setting):
+        if setting not in self.known:
+            self.runs.append(setting)
+            result = bool(self.run(setting))
+            for step in range(len(FREQUENCIES_MHZ)):
+                if (step <= setting.step) if result else (step >= setting.step):
+                    self.known.setdefault(Setting(setting.mode, step), result)
+        return self.known[setting]
+
+
+def probed_walk(run, first):
+    """The walk's pick, with the setting `first` run before the walk asks anything.
+
+    Probing the slowest step of the expected mode first settles the whole walk in one run when it holds
+    (two at a High pick, which must also see Normal fail at 2 MHz). A wrong guess costs runs, never the pick.
+    Returns the pick and the settings run, in order.
+    """
+    held = Monotonic(run)
+    held(first)
+    picked, _ = walk(held)
+    return picked, held.runs

@@ -2,6 +2,12 @@
 
 Runs as a signoff command bench at one corner and one Vin. Every decision comes from the core's own
 comparator, strobed at 2 MHz as the logic strobes it.
+
+The rule's walk asks up to four settings, but the bench runs only those that the answers so far leave
+open (rule.Monotonic: at one Vin and mode, a setting that holds implies that every faster one holds).
+It runs the slowest step of the expected mode first, so that a Normal pick takes one run and a High
+pick two. The CI run of 893b8df ran the whole walk at all nine points: Normal failed at 2 MHz at
+Vin 0.6 V, and in the kept mode every step held down to 0.5 MHz, as that argument says.
 """
 
 import os
@@ -60,6 +66,13 @@ def efficiency_pct(values):
     return 100 * (values["pout1"] + values["pout2"]) / supplied
 
 
+def expected(vin):
+    """The setting run first: the slowest step of the mode that the model expects the logic to keep,
+    Normal when the model's Vout1 at 2 MHz clears the comparator's trip. A wrong guess only costs runs."""
+    vout1, _ = model.outputs(0, vin, rule.FREQUENCIES_MHZ[0] * 1e6)
+    return rule.Setting(0 if vout1 >= model.TRIP_V else 1, len(rule.FREQUENCIES_MHZ) - 1)
+
+
 def measured_last(setting):
     """Whether a setting is run to the measuring window at once: 0.5 MHz is the last step, so a held
     0.5 MHz is the pick."""
@@ -92,14 +105,14 @@ def main():
         print(f"* {setting.name}: decisions {''.join(map(str, decisions))}, Vin {values['vin_decided_v']:.4f} V")
         return decisions
 
-    picked, tried = rule.search(decide)
+    picked, runs = rule.probed_walk(lambda setting: rule.holds(decide(setting)), expected(vin))
     values = results[picked]
     if "vout1_avg_v" not in values:
         values = simulate(picked, measured=True)
-    print(f"* picked {picked.name} after {len(tried)} settings")
+    print(f"* picked {picked.name} after running {', '.join(setting.name for setting in runs)}")
     print(f"pick_mode = {picked.mode}")
     print(f"pick_frequency_mhz = {picked.frequency_mhz:g}")
-    print(f"settings_tried = {len(tried)}")
+    print(f"settings_run = {len(runs)}")
     for name in MEASURED[:7]:
         print(f"{name} = {values[name]:.6g}")
     print(f"ripple_mv = {1000 * values['vout1_pp_v']:.4g}")

@@ -52,3 +52,52 @@ def test_high_keeps_two_megahertz_when_nothing_holds():
 def test_frequency_names():
     assert [Setting(0, step).frequency_mhz for step in range(3)] == [2.0, 1.0, 0.5]
     assert Setting(1, 2).name == "High 0.5 MHz"
+
+
+def monotonic_outcome(slowest_held):
+    """Each mode holds from 2 MHz down to its step in slowest_held (absent: nothing holds); runs are counted."""
+    runs = []
+
+    def run(setting):
+        runs.append(setting)
+        return setting.mode in slowest_held and setting.step <= slowest_held[setting.mode]
+    return run, runs
+
+
+@pytest.mark.parametrize("slowest_held", [{0: 2, 1: 2}, {0: 1, 1: 2}, {0: 0}, {1: 2}, {1: 1}, {1: 0}, {}])
+@pytest.mark.parametrize("first", [Setting(0, 2), Setting(1, 2), Setting(0, 0), Setting(1, 1)])
+def test_probed_walk_picks_as_the_full_walk(slowest_held, first):
+    run, _ = monotonic_outcome(slowest_held)
+    walked, _ = rule.walk(run)
+    probed, runs = rule.probed_walk(run, first)
+    assert probed == walked
+    assert runs[0] == first
+    assert len(runs) == len(set(runs))
+
+
+def test_probe_that_holds_settles_a_normal_pick_in_one_run():
+    run, runs = monotonic_outcome({0: 2, 1: 2})
+    picked, ran = rule.probed_walk(run, Setting(0, 2))
+    assert picked == Setting(0, 2)
+    assert ran == runs == [Setting(0, 2)]
+
+
+def test_high_pick_needs_normal_to_fail_at_two_megahertz():
+    run, runs = monotonic_outcome({1: 2})
+    picked, ran = rule.probed_walk(run, Setting(1, 2))
+    assert picked == Setting(1, 2)
+    assert ran == [Setting(1, 2), Setting(0, 0)]
+
+
+def test_answers_imply_the_neighbouring_steps():
+    run, runs = monotonic_outcome({0: 1})
+    held = rule.Monotonic(run)
+    assert held(Setting(0, 1)) is True
+    assert held(Setting(0, 0)) is True
+    assert held(Setting(0, 2)) is False
+    assert runs == [Setting(0, 1), Setting(0, 2)]
+    run, runs = monotonic_outcome({0: 0})
+    held = rule.Monotonic(run)
+    assert held(Setting(0, 1)) is False
+    assert held(Setting(0, 2)) is False
+    assert runs == [Setting(0, 1)]

@@ -208,3 +208,20 @@ on the startup bench (181 s against 250 s for its first 4 us).
 The light rise bench sized its first light for the High draw at 0.65 V. While the logic tried Normal, the draw was
 lower, Vin climbed to 0.81 V and the logic kept Normal, so the High case was never reached. Fix: the first light is
 sized for the Normal draw. Not rerun yet.
+
+## Comparator bench read a latch glitch as its trip
+
+At ss and 0 C a decision takes about 35 ns, and with a 20 ns largest step ngspice let the set-reset latch flip to
+above within one long step while both of its inputs were idle. The real below decision reset it about 14 ns later,
+but the bench took the first rising edge of above as the trip, so the trip read 25.2 mV low at ss with fast
+passives and 7.2 mV low at ss_cold. The same step made copy b's delay read 17.7 ns at ff cold 1.62 V against
+22.5 ns with fine steps. Fix: the comparator bench runs with a 1 ns largest step, and both trip benches read above
+just before the next strobe edge, as the logic does, so a glitch inside a decision is never taken for one. The
+steady bench and the logic read each decision after the strobe's high half, so they never saw the glitch.
+
+## Startup bench ran at a truncation tolerance seven times tighter
+
+With any XSPICE instance in a deck, ngspice takes its truncation tolerance from xtrtol (default 1) instead of trtol
+(default 7). The startup bench, whose logic runs through d_cosim, therefore took 2.3 times the timepoints of the
+same core without the logic (36,831 against 16,109 over its first 10 us at tt). Fix: the startup bench sets
+xtrtol=7, the tolerance of every other bench. Its figures did not move (`doc/simulation.md`).

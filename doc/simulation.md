@@ -1,7 +1,8 @@
 # Simulation settings
 
 Every bench whose figures hang on a comparator decision or on the clock generator's count runs at reltol 1e-4
-with KLU and a largest step of 20 ns: function, startup, steady, offset, comparator, clock and cosim. At ngspice's
+with KLU and a largest step of 20 ns: function, startup, steady, offset, comparator, clock and cosim. The clock,
+non-overlap and comparator benches take 1 ns, because they time edges (the comparator's reason is below). At ngspice's
 default reltol of 1e-3 the comparator's latch resolved its small starting imbalance badly (its trip moved by 25 mV)
 and, inside the core at ff_hot, the clock generator's input counter miscounted. KLU is set in the transient decks
 only, because it breaks `.noise`. Without a largest step ngspice takes TSTEP as one, so `.tran 2n 12u` would force
@@ -62,3 +63,53 @@ Startup bench at tt, 56 us:
 The two startup runs agree to the nanosecond on the ready time and to 0.1 mV on Vout1, against a margin of 21 us.
 These comparisons are on the circuit before the bootstrap, the mended clock generator and the drawn stage. They
 were not repeated on the final circuit.
+
+## Truncation tolerance with the logic in the deck
+
+When a deck holds any XSPICE instance, ngspice takes its truncation tolerance from the option xtrtol, default 1,
+instead of trtol, default 7. The startup bench runs the logic through d_cosim and its bridges, so it ran seven
+times tighter than every other bench. Over its first 10 us at tt it took 36,831 timepoints, against 16,109 for
+the same deck with the logic's outputs held by sources. The startup bench now sets xtrtol=7. Both settings were run
+at the three corners on the circuit of this change (`signoff sim signoff/gamut_rail.toml startup`, extracted stage,
+one thread a run):
+
+| Corner | xtrtol | ready_us | Vout1 at the end (V) | Vout1 lowest after ready (V) | Pick |
+|---|---|---|---|---|---|
+| tt | 1 | 29.149 | 1.1669 | 1.1621 | Normal 0.5 MHz |
+| tt | 7 | 29.149 | 1.1669 | 1.1621 | Normal 0.5 MHz |
+| ss_cold | 1 | 29.149 | 1.1601 | 1.1549 | Normal 0.5 MHz |
+| ss_cold | 7 | 29.149 | 1.1601 | 1.1549 | Normal 0.5 MHz |
+| ff_hot | 1 | 31.523 | 1.1720 | 1.1675 | Normal 0.5 MHz |
+| ff_hot | 7 | 31.523 | 1.1720 | 1.1675 | Normal 0.5 MHz |
+
+The three runs took 2,876 CPU-seconds at xtrtol 1 and 1,714 at xtrtol 7.
+
+## Shorter runs
+
+The startup bench stops 6 us after done rises, three periods of the 0.5 MHz clock, instead of running to 56 us.
+By then the logic has held its last setting for a whole run of decisions, and the steady bench holds Vout1 at that
+setting for longer. The figures above are from the shortened bench. They equal those of the 56 us runs in CI of
+893b8df to the nanosecond and the 0.1 mV.
+
+The steady bench runs only the settings that the walk's answers so far leave open (`gamut/steady.py`). At one Vin
+and mode, a setting that holds implies that every faster setting of the same mode holds, because the slow-switching
+impedance 1/(f C) only grows as the clock slows. The bench starts with the slowest step of the mode the model
+expects. At tt it took 611 CPU-seconds for the three Vin points against 1,254 for the whole walk, with the same
+picks and figures (efficiency 75.34% at Vin 0.8 V).
+
+## Step size of the comparator benches
+
+With a 20 ns largest step, a slow decision at ss and 0 C let ngspice flip the comparator's set-reset latch within
+one long step while both of its inputs were idle. The real decision reset it about 14 ns later. The comparator
+bench took the first rising edge of above as the trip, so it read 25.2 mV low at ss with fast passives. With steps
+of 1 ns and 0.25 ns the glitch is gone and the trip agrees within 1 mV, one strobe of the ramp. The comparator bench
+now runs at 1 ns, and both trip benches read above just before the next strobe edge, as the logic reads it.
+Comparator bench on the circuit of this change (schematic, no mismatch):
+
+| Corner | Trip offset at 20 ns, first edge (mV) | Trip offset at 1 ns, sampled (mV) | Decision delay at 1 ns (ns) |
+|---|---|---|---|
+| tt | -0.19 | 0.81 | 4.52 |
+| ss_cold | -7.15 | -0.15 | 36.5 |
+| ff_hot | 4.81 | 4.81 | 2.24 |
+
+The core's benches read each decision after the strobe's high half, so the glitch never reached them.
