@@ -38,7 +38,7 @@ crossings: cosim
 	$(SIGNOFF) sim tools/records.toml function --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/function
 
 light-rise: cosim
-	$(SIGNOFF) sim tools/records.toml light_rise --corner tt --out build/light_rise
+	$(SIGNOFF) sim tools/records.toml light_rise --corner tt --at vin=0.65 --out build/light_rise
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 .include lib/conditions.spice
 
 .param vin=0.65 vdd=1.8
+* signoff's corner sets vin after this line, so make light-rise runs the bench --at vin=0.65
 .param vin_later=1.0 t_enable=1u t_light=75u t_end=110u
 * The first light is sized for the Normal draw, so that Vin sits near 0.65 V while the logic tries
 * Normal. Sized for the High draw it let Vin climb to 0.81 V, and the logic kept Normal.
@@ -59,6 +60,8 @@ xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 
 .option reltol=1e-4
 .option klu
+* the truncation tolerance of every other bench (see the startup bench)
+.option xtrtol=7
 .tran 5n {t_end} 0 20n
 .save v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0) i(vsupply)
 .save v(xtop.xcore.t0) v(xtop.xcore.t1) v(xtop.xcore.t2) v(xtop.xcore.t3)

@@ -28,18 +28,21 @@ The dead time stays inside 3 to 10 ns, with ss_hot the longest at 9.06 ns.
 
 ## Comparator and sense divider
 
+The comparator bench was rerun at the crossings after its step and reader were mended (`doc/failures.md`, the
+latch glitch). The first run, with a 20 ns largest step and the first rising edge of above taken as the trip, read
+25.2 mV low at ss_passives_fast. That was the glitch, not the circuit.
+
 | Crossing | Trip offset on Vout1 (mV) | Decision delay (ns) | Clear after the strobe stops (us) | Divider ratio |
 |---|---|---|---|---|
-| ss_hot | -6.1 | 9.7 | 1.92 | 0.57149 |
-| ff_cold_low | -8.2 | 17.7 | 1.94 | 0.57149 |
-| ff_hot_low | -1.2 | 6.7 | 1.99 | 0.57149 |
-| ss_passives_fast | -25.2 | 36.7 | 2.45 | 0.57149 |
-| ff_passives_slow | 5.8 | 2.3 | 0.90 | 0.57149 |
+| ss_hot | 0.85 | 10.2 | 1.93 | 0.57149 |
+| ff_cold_low | -0.20 | 22.5 | 1.96 | 0.57149 |
+| ff_hot_low | 0.80 | 6.5 | 1.98 | 0.57149 |
+| ss_passives_fast | -0.20 | 36.2 | 2.47 | 0.57149 |
+| ff_passives_slow | 5.85 | 2.3 | 0.91 | 0.57149 |
 
-Every crossing stays inside the project's comparator_trip row (within 30 mV of 1.05 V), but ss_passives_fast comes
-within 4.8 mV of its edge, against -7.2 mV at ss_cold. Slow transistors at 0 C with the fast passives make the
-slowest decision (37 ns), and the trip moves with it. The cause was not traced further in this round, so the case
-is listed in `signoff/pending` (crossing_comparator_trip) rather than kept as a row.
+Every crossing is within 6 mV of 1.05 V, against the 30 mV of comparator_trip. The trip is read to one strobe of
+the ramp, 1 mV on Vout1. The fast corners sit about 5 mV high, and that is the circuit, because it does not move
+with the step.
 
 ## Switches and non-overlap
 

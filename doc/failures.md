@@ -225,3 +225,10 @@ With any XSPICE instance in a deck, ngspice takes its truncation tolerance from 
 (default 7). The startup bench, whose logic runs through d_cosim, therefore took 2.3 times the timepoints of the
 same core without the logic (36,831 against 16,109 over its first 10 us at tt). Fix: the startup bench sets
 xtrtol=7, the tolerance of every other bench. Its figures did not move (`doc/simulation.md`).
+
+## Light rise ran at the corner's Vin
+
+The rerun with the first light sized for the Normal draw kept Normal again, at Vin 0.80 V. signoff writes each
+corner's parameters after the deck's own, so the corner's vin of 0.8 V replaced the bench's 0.65 V for both the
+light and the initial condition. Fix: `make light-rise` runs the bench at the point vin=0.65, as the steady and
+startup benches get their Vin.

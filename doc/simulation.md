@@ -113,3 +113,13 @@ Comparator bench on the circuit of this change (schematic, no mismatch):
 | ff_hot | 4.81 | 4.81 | 2.24 |
 
 The core's benches read each decision after the strobe's high half, so the glitch never reached them.
+
+The offset bench runs at tt, where a decision takes 4.5 ns, and keeps its 20 ns step with the new reader. Its 40
+samples at both steps, on the circuit of this change:
+
+| Largest step | comparator_offset, sigma of 40 (mV) | CPU time |
+|---|---|---|
+| 20 ns | 6.487 | 478 s |
+| 1 ns | 6.458 | 1,661 s |
+
+The difference is 0.03 mV against the row's 3.5 mV margin.
