@@ -15,8 +15,8 @@
 .csparam vsupply={vdd}
 .csparam vtn=0.35
 .csparam vtp=0.45
-.csparam window_start=200n
-.csparam window_end=680n
+.csparam window_start=75n
+.csparam window_end=555n
 .csparam boundaries=4
 
 * Vin from a bench source, outputs on the core's rail capacitors and loads
@@ -35,6 +35,8 @@ vdriver driver_src 0 {vdd}
 rdriver driver_src vdd_driver 1
 
 .include lib/drive.spice
+* enabled before the counter's first wrap at 21 ns (a later line wins)
+.param enable_delay=5n
 
 vsense sense_src 0 {vdd}
 rsense sense_src sense_enable 100
@@ -66,15 +68,15 @@ xloads
 + g_tout1_2 gb_tout1_2 g_tout1_3 gb_tout1_3 g_tout2_0 gb_tout2_0 g_tout2_1 gb_tout2_1 g_tout2_2
 + gb_tout2_2 g_tout2_3 gb_tout2_3 g_bgnd_0 g_bgnd_1 g_bgnd_2 g_bgnd_3 0 wire_loads
 
-* Plates precharged for phase 0, and the counter started in state 11, so that the ring
-* starts at the wrap at 146 ns and the window holds one whole ring period.
+* Plates precharged for phase 0, and the counter started in state 01, so that the ring
+* starts at the wrap at 21 ns and the window holds one whole ring period.
 .ic v(vin)={vin} v(vout1)={vout1_start} v(vout2)={vout2_start}
 .ic v(t0)={vin} v(b0)={vin*(1 - mode_level)/2} v(t1)={vout2_start} v(b1)=0
 .ic v(t2)={vin*(1 + mode_level)/2} v(b2)=0 v(t3)={vout1_start} v(b3)={vin}
-.ic v(xclock.xfa.s1)=0 v(xclock.xfb.s1)=0
+.ic v(xclock.xfa.s1)={vdd} v(xclock.xfb.s1)=0
 
 .option klu reltol=1e-4
-.tran 5n 0.7u 0 1n
+.tran 5n 0.575u 0 1n
 
 .control
 define mx(a,b) 0.5*((a)+(b)+abs((a)-(b)))

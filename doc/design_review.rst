@@ -104,17 +104,20 @@ test or run that covers it now. A second reading of the plan added the case at t
    * - 13
      - reltol 1e-4 doubled the whole-core run time, and CI must fit a 2-core machine in 120 minutes.
      - serious
-     - KLU and a 20 ns largest step in the transient decks, steady decision runs that stop after their eight
-       decisions with only the pick run to its window, and a startup run of 56 us at Vin 0.8 V.
-     - ``doc/simulation.md`` (settings against a ten times tighter reltol) and the CI time in each closing note.
+     - KLU and a 20 ns largest step in the transient decks; a steady bench that runs only the settings its
+       answers leave open (one run at a Normal pick, two at a High pick); a startup run that stops 6 us after
+       done; xtrtol=7 in the decks that hold the logic, where ngspice otherwise tightens its truncation
+       tolerance seven times.
+     - ``doc/simulation.md`` (settings against a ten times tighter reltol, xtrtol 1 against 7, the shorter
+       runs) and the CI time in each closing note.
    * - 14
      - Calibration runs once, so a chip that picked High at Vin 0.65 V keeps High when the light rises to 1.0 V.
        Vout1 then heads toward 1.9 V and the top plates toward 2.0 V.
      - serious
      - No circuit fix yet. The operating limit (recalibrate by pulsing enable when Vin rises past 0.8 V in
        High) is stated in the README, and a tracking mode is for later work.
-     - ``make light-rise`` (the light rise bench at tt), recorded in ``doc/light_rise.md``. Its first run kept
-       Normal and missed the case, so the row is still open.
+     - ``make light-rise`` (the light rise bench at tt), recorded in ``doc/light_rise.md``. The logic kept
+       High, Vout1 settled at 1.96 V and the top plates reached 1.98 V.
    * - 15
      - startup_time took the last upward crossing of 0.95 V, so a final fall below 0.95 V without a new rise
        passed.
@@ -139,3 +142,10 @@ test or run that covers it now. A second reading of the plan added the case at t
      - None needed so far: the smallest gap stays above 3 ns.
      - The project's row ``nonoverlap`` (smallest gap at the power-switch gates, 20 fixed-seed samples at
        every corner).
+   * - 19
+     - The comparator bench took the first rising edge of above as the trip. With a 20 ns step a slow decision
+       at ss and 0 C let the latch flip for a few ns while its inputs were idle, so the trip read 25 mV low.
+     - minor
+     - The comparator bench runs at a 1 ns step, and both trip benches read above just before the next strobe
+       edge, as the logic does.
+     - ``comparator_trip`` at every corner and the crossings in ``doc/crossings.md``, ``comparator_offset``.

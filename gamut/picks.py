@@ -9,10 +9,15 @@ MODE_NAMES = ("Normal", "High")
 
 def figures(text, bench, corner, vin):
     """name=value pairs of the line that signoff sim prints for one run of the bench."""
-    head = f"{bench} {corner} vin={vin:g}:"
-    line = next((line for line in text.splitlines() if line.startswith(head)), None)
+    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)} vin=([0-9.]+):")
+    line = None
+    for candidate in text.splitlines():
+        match = head.match(candidate)
+        if match and math.isclose(float(match.group(1)), vin):
+            line = candidate
+            break
     if line is None:
-        raise ValueError(f"no figures were printed for {head}")
+        raise ValueError(f"no figures were printed for {bench} {corner} vin={vin:g}")
     pairs = re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(":", 1)[1].strip())
     values = {}
     for name, value in pairs:

@@ -16,6 +16,12 @@ def test_reads_the_line_of_its_own_point():
     assert picks.figures(PRINTED, "steady", "tt", 0.6)["pick_mode"] == 1
 
 
+def test_reads_the_point_however_signoff_wrote_it():
+    assert picks.figures("startup tt vin=1.0: ready_us=27.1\n", "startup", "tt", 1.0)["ready_us"] == 27.1
+    with pytest.raises(ValueError):
+        picks.figures("startup tt vin=1.05: ready_us=27.1\n", "startup", "tt", 1.0)
+
+
 def test_missing_point_fails():
     with pytest.raises(ValueError):
         picks.figures(PRINTED, "steady", "ff_hot", 0.6)

@@ -8,7 +8,8 @@ rclk clk_src clk_in 100
 vref_src ref_src 0 0.6
 rref ref_src vref 10k
 
-venable enable_src 0 pulse(0 {vdd} 40n 2n 2n 1 2)
+.param enable_delay=40n
+venable enable_src 0 pulse(0 {vdd} {enable_delay} 2n 2n 1 2)
 renable enable_src enable 100
 
 vmode mode_src 0 {mode_level*vdd}

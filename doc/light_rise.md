@@ -8,21 +8,26 @@ stack lit for Vin 0.65 V, then raises the photocurrent over 2 us at 75 us so tha
 
 ## What was run
 
-One run at tt, on the extracted stage, took 45 CPU-minutes. Its photocurrent was sized for the High draw at
-0.65 V. While the logic tried Normal the draw was lower than that, so Vin climbed to 0.81 V, all eight decisions
-read above, and the logic kept Normal at 0.5 MHz. The case under study was therefore not reached:
+One run at tt on the extracted stage (`make light-rise`, commit df7bc44 with the bench run at the point vin=0.65 and
+xtrtol=7). The logic tried Normal, saw Vout1 below its trip, moved to High and stepped down to 0.5 MHz, as at Vin
+0.6 V in `doc/calibration_picks.md`. Then the light rose:
 
 | Figure | Value |
 |---|---|
-| pick before the light rose | Normal, 0.5 MHz, done high |
-| Vin and Vout1 before the light rose | 0.808 V, 1.178 V |
-| Vin, Vout1 and Vout2 at the end | 1.004 V, 1.475 V, 0.476 V |
-| highest top plate after the light rose | 1.495 V |
+| pick before the light rose | High, 0.5 MHz, done high |
+| Vin and Vout1 before the light rose (70 to 74 us) | 0.639 V, 1.244 V |
+| Vin, Vout1 and Vout2 at the end (106 to 110 us) | 0.999 V, 1.963 V, 0.981 V |
+| mode at the end | High |
+| highest Vout1 after the light rose | 1.966 V |
+| highest top plate after the light rose | 1.979 V |
 
-In Normal the light rise is harmless: Vout1 settles at 1.475 V, inside its window.
+The case happens as the review expected. The logic keeps High, Vout1 settles at 1.96 V, 0.36 V above vout1_high's
+1.60 V, and Vout2 at 0.98 V, 0.18 V above vout2_high's 0.80 V. The top plates reach 1.98 V, about 0.2 V above the
+1.8 V supply of the core's thin-oxide switches.
 
-The bench now sizes the first light for the Normal draw, so that Vin sits near 0.65 V while Normal is tried and the
-logic moves to High. That run has not been made yet, and the case stays on the pending list (light_rise).
+Two earlier runs missed the case (`doc/failures.md`). The first sized its light for the High draw, and the second
+ran at the corner's Vin of 0.8 V, so both kept Normal. In Normal the light rise is harmless: Vout1 settled at
+1.475 V, inside its window.
 
 ## Operating limit
 

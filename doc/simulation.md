@@ -97,6 +97,11 @@ impedance 1/(f C) only grows as the clock slows. The bench starts with the slowe
 expects. At tt it took 611 CPU-seconds for the three Vin points against 1,254 for the whole walk, with the same
 picks and figures (efficiency 75.34% at Vin 0.8 V).
 
+The non-overlap bench starts its counter one step before the wrap and enables the generator at 5 ns, so the ring
+starts at 21 ns instead of 146 ns and each run is 0.575 us instead of 0.7 us. Nominal gaps against the longer
+runs (`--samples 0`): 4.704 against 4.744 ns at tt, 7.075 against 7.081 ns at ss_cold and 3.784 against 3.782 ns
+at ff_hot, all far from the row's 1 ns. A run at ss_cold took 23.1 CPU-seconds against 25.7.
+
 ## Step size of the comparator benches
 
 With a 20 ns largest step, a slow decision at ss and 0 C let ngspice flip the comparator's set-reset latch within
