@@ -43,7 +43,7 @@ driver-to-gate runs outside the stage, live in `netlist/wire_loads.spice`, which
 ## Results
 
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole
-`.ci/run` on a clean clone of commit 893b8df, which took 36 min 56 s on eight cores and 214 CPU-minutes. Every
+`.ci/run` on a clean clone of commit 12c1895, which took 20 min 20 s on eight cores and 125.5 CPU-minutes. Every
 whole-core figure simulates the power stage as drawn and extracted (capacitance only), with the other blocks as
 schematics and estimated wire loads between them. signoff prints these rows as met "on the schematic", because not
 every block is drawn yet. The whole table is in `doc/results.md`, and what is still open is in `signoff/pending`.
@@ -61,8 +61,8 @@ every block is drawn yet. The whole table is in `doc/results.md`, and what is st
 | efficiency_stretch | 75.3% | at least 65% | tt, Vin 0.8 V | met (stretch) |
 | ripple | 10.8 mV | at most 50 mV | ff_hot, Vin 0.6 V | met |
 | digital_power | 8.13 uW | at most 10 uW | tt | met |
-| comparator_offset | 6.5 mV sigma, 40 samples | at most 10 mV | tt | met |
-| comparator_trip (own row) | 7.2 mV below 1.05 V | within 30 mV | ss_cold | met |
+| comparator_offset | 6.49 mV sigma, 40 samples | at most 10 mV | tt | met |
+| comparator_trip (own row) | 4.8 mV above 1.05 V | within 30 mV | ff_hot | met |
 | clock_count (own row) | 0.08 ns period error | at most 5 ns | tt | met |
 | nonoverlap (own row) | 3.26 ns smallest gap, 20 samples a corner | at least 1 ns | ff_hot | met |
 | switch_resistance (own row) | 2.19 kOhm (984 Ohm at tt) | at most 3 kOhm | ss_cold | met |
@@ -70,15 +70,17 @@ every block is drawn yet. The whole table is in `doc/results.md`, and what is st
 | model_agreement, logic and flow rows | | | | not built, pending |
 
 The steady bench takes its decisions from the core's own comparator. It picks High at 0.5 MHz for Vin 0.6 V and
-Normal at 0.5 MHz for 0.8 and 1.0 V at every corner, and the startup bench's logic ends on Normal 0.5 MHz at Vin
-0.8 V at every corner. Every bench that hangs on a decision or a count runs at reltol 1e-4 with KLU, which
+Normal at 0.5 MHz for 0.8 and 1.0 V at every corner, and the startup bench's logic ends on the same pick at all nine
+points (`doc/calibration_picks.md`, `make picks`). Start-up takes 27 to 32 us at Vin 0.8 and 1.0 V and 55 to 63 us
+at Vin 0.6 V, where the logic must also try High. Every bench that hangs on a decision or a count runs at reltol 1e-4 with KLU, which
 `doc/simulation.md` compares with a ten times tighter reltol.
 
 ## Operating limits
 
 High mode is for Vin up to 0.8 V. Calibration runs once after enable, so a chip that picked High keeps it when the
-light later rises, and above Vin 0.8 V High puts 2 Vin on the top plates. Pulse enable to calibrate again when Vin
-passes 0.8 V (`doc/light_rise.md`).
+light later rises. In the light rise run at tt (`doc/light_rise.md`), a chip calibrated at Vin 0.64 V kept High
+when Vin rose to 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again
+when Vin passes 0.8 V.
 
 ## Using it
 

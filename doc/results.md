@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by `signoff run` (its spec/table.md), copied unchanged from the CI run on a clean clone of commit 893b8df. Whole-core figures simulate the extracted power stage with the other blocks as schematics.
+Written by `signoff run` (its spec/table.md), copied unchanged from the CI run on a clean clone of commit 12c1895. Whole-core figures simulate the extracted power stage with the other blocks as schematics.
 
 ## gamut_rail
 
@@ -16,7 +16,7 @@ Written by `signoff run` (its spec/table.md), copied unchanged from the CI run o
 | Output power over PV-terminal plus digital-supply power at Vin 0.8 V (transistors, extracted) | at least 50 | 62.33 | % | ff_hot vin=0.8 | 62.33 | 78.3 | met on the schematic |
 | Vout1 ripple, peak to peak, at Vin 0.6, 0.8 and 1.0 V (transistors, extracted) | at most 50 | 10.83 | mV | ff_hot vin=0.6 | 7.37 | 10.83 | met on the schematic |
 | Digital-supply power with 2 MHz switching (transistors) | at most 10 | 8.1342 | uW | tt | 8.1342 | 8.1342 | met on the schematic |
-| Comparator trip point on Vout1 against 1.05 V, sigma of 40 fixed-seed mismatch samples (transistors) | at most 10 | 6.5409 | mV | tt, sigma of 40 samples | 6.5409 | 6.5409 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, sigma of 40 fixed-seed mismatch samples (transistors) | at most 10 | 6.4874 | mV | tt, sigma of 40 samples | 6.4874 | 6.4874 | met on the schematic |
 | Model against transistors, average steady-state Vout1 at Vin 0.8 V (model) | at most 20 |  | mV |  |  |  | not measured |
 | Efficiency at Vin 0.8 V, typical (transistors, extracted) | at least 65 | 75.34 | % | tt vin=0.8 | 75.34 | 75.34 | met on the schematic (stretch) |
 | Vin steps of 10 mV from 0.6 to 1.0 V where the calibrated outputs leave their windows (model) | at most 0 |  | steps |  |  |  | not measured (stretch) |
@@ -26,9 +26,9 @@ Written by `signoff run` (its spec/table.md), copied unchanged from the CI run o
 | Worst setup and hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing of the logic | at most 0 |  | violations |  |  |  | not measured |
 | Worst on-resistance of any power-stage switch with its driver, over its node range | at most 3000 | 2188 | Ohm | ss_cold | 467.97 | 2188 | met on the schematic |
-| Comparator trip point on Vout1 against 1.05 V, no mismatch, at every corner, so that calibration can still see 'below' when slow and cold | at least -30, at most 30 | -7.1503 | mV | ss_cold | -7.1503 | 4.8054 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, no mismatch, at every corner, so that calibration can still see 'below' when slow and cold | at least -30, at most 30 | 4.8054 | mV | ff_hot | -0.15246 | 4.8054 | met on the schematic |
 | Worst period error of ph0 and the logic clock inside the core, every corner; a miscount moves a period by a whole 125 ns input clock | at most 5 | 0.08 | ns | tt | 0.015 | 0.08 | met on the schematic |
-| Shortest gap between one power switch turning off and the next turning on at the same plate, each switch at its own threshold, Normal and High at 2 MHz, 20 fixed-seed mismatch samples at every corner (transistors) | at least 1 | 3.2631 | ns | ff_hot sample 11 | 3.2631 | 7.8004 | met on the schematic |
+| Shortest gap between one power switch turning off and the next turning on at the same plate, each switch at its own threshold, Normal and High at 2 MHz, 20 fixed-seed mismatch samples at every corner (transistors) | at least 1 | 3.2628 | ns | ff_hot sample 11 | 3.2628 | 7.7866 | met on the schematic |
 
 ## power_stage
 

@@ -128,3 +128,11 @@ samples at both steps, on the circuit of this change:
 | 1 ns | 6.458 | 1,661 s |
 
 The difference is 0.03 mV against the row's 3.5 mV margin.
+
+## Cost of a CI run
+
+The whole of `.ci/run` on a clean clone of commit 12c1895, with an empty HOME and nothing else running on the
+eight-core machine, took 20 min 20 s and 125.5 CPU-minutes (124 min 25 s user, 1 min 8 s system). The same run of
+commit df7bc44, which differed only in a 0.7 us instead of 0.575 us non-overlap run, took 159.7 CPU-minutes while a
+startup sweep and the light rise ran beside it, twelve simulations on eight cores. The earlier CI run of 893b8df,
+before the changes above, took 214 CPU-minutes.
