@@ -71,14 +71,16 @@ every block is drawn yet. The whole table is in `doc/results.md`, and what is st
 
 The steady bench takes its decisions from the core's own comparator. It picks High at 0.5 MHz for Vin 0.6 V and
 Normal at 0.5 MHz for 0.8 and 1.0 V at every corner, and the startup bench's logic ends on the same pick at all nine
-points (`doc/calibration_picks.md`, `make picks`). Start-up takes 27 to 32 us at Vin 0.8 and 1.0 V and 55 to 63 us
-at Vin 0.6 V, where the logic must also try High. Every bench that hangs on a decision or a count runs at reltol 1e-4 with KLU, which
+points (`doc/calibration_picks.md`, `make picks`). In that sweep (startup bench at nine points on commit df7bc44,
+extracted stage, other blocks schematic) start-up takes 27 to 32 us at Vin 0.8 and 1.0 V and 55 to 63 us at Vin
+0.6 V, where the logic must also try High. Every bench that hangs on a decision or a count runs at reltol 1e-4 with KLU, which
 `doc/simulation.md` compares with a ten times tighter reltol.
 
 ## Operating limits
 
 High mode is for Vin up to 0.8 V. Calibration runs once after enable, so a chip that picked High keeps it when the
-light later rises. In the light rise run at tt (`doc/light_rise.md`), a chip calibrated at Vin 0.64 V kept High
+light later rises. In the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage, other blocks
+schematic), a chip calibrated at Vin 0.64 V kept High
 when Vin rose to 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again
 when Vin passes 0.8 V.
 

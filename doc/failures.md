@@ -232,3 +232,8 @@ The rerun with the first light sized for the Normal draw kept Normal again, at V
 corner's parameters after the deck's own, so the corner's vin of 0.8 V replaced the bench's 0.65 V for both the
 light and the initial condition. Fix: `make light-rise` runs the bench at the point vin=0.65, as the steady and
 startup benches get their Vin.
+
+## Picks table found no result at Vin 1.0 V
+
+`make picks` matched each printed line by the text `vin=1`, but a startup sweep run by hand with `--at vin=1.0`
+prints `vin=1.0`, so the three points at 1.0 V read as misses. Fix: the reader compares the printed Vin as a number.
