@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include cosim/cosim.mk
 
-.PHONY: all sim test signoff gmid picks crossings light-rise clean
+.PHONY: all sim test signoff gmid picks crossings light-rise model-corners logic flow clean
 
 all: cosim
 
@@ -29,6 +29,7 @@ picks: cosim
 
 # records outside CI: each block's shortest bench at the crossings of the ranges, and the light rise
 JOBS ?= 4
+comma := ,
 CROSSINGS := ss_hot,ff_cold_low,ff_hot_low,ss_passives_fast,ff_passives_slow
 crossings: cosim
 	$(SIGNOFF) sim tools/records.toml clock --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/clock
@@ -36,6 +37,19 @@ crossings: cosim
 	$(SIGNOFF) sim tools/records.toml switch --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/switch
 	$(SIGNOFF) sim tools/records.toml nonoverlap --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/nonoverlap
 	$(SIGNOFF) sim tools/records.toml function --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/function
+
+# the model's parameters at each corner, from its own block benches, for the logic bench
+MODEL_CORNERS := tt ss_cold ff_hot
+model-corners:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 3 --out build/model_corners
+	for corner in $(MODEL_CORNERS); do cp build/model_corners/spec/model/$$corner/parameters.toml model/corners/$$corner.toml; done
+
+# the calibration logic's cocotb bench and reset test, and its OpenROAD flow
+logic:
+	$(PYTHON) tests/logic/run.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 light-rise: cosim
 	$(SIGNOFF) sim tools/records.toml light_rise --corner tt --at vin=0.65 --out build/light_rise

@@ -116,6 +116,11 @@ let vin_miss_mv = 1000*abs(vin_check - v(target)[0])
 if vin_miss_mv > 25
   echo Error: Vin missed its target by more than 25 mV, so this run is void
 end
+
+* waveforms for the datasheet's start-up plot, left in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup_waveform.txt v(enable_src) v(vin) v(vout1) v(vout2) v(done) v(mode) v(freq1) v(freq0)
 quit
 .endc
 

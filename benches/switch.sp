@@ -88,6 +88,8 @@ set plain = ( gb_tin_0 gb_tin_1 gb_tin_2 gb_tin_3 gb_bin_0 gb_bin_1 gb_bin_2 gb_
 
 * tin and bin, plates 10 mV above vin
 foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
+  set tin_sum = 0
+  set bin_sum = 0
   let level = $x + 0.01
   alter vvin dc=$x
   alter vtop dc=$&level
@@ -98,41 +100,57 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   let half = v(vdd)[0]/2
   meas tran current avg i(vt0) from=595n to=620n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tin_sum + r
+  set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
   meas tran current avg i(vb3) from=595n to=620n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $bin_sum + r
+  set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
   meas tran current avg i(vt1) from=720n to=745n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tin_sum + r
+  set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
   meas tran current avg i(vb0) from=720n to=745n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $bin_sum + r
+  set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
   meas tran current avg i(vt2) from=845n to=870n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tin_sum + r
+  set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
   meas tran current avg i(vb1) from=845n to=870n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $bin_sum + r
+  set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
   meas tran current avg i(vt3) from=970n to=995n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tin_sum + r
+  set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
   meas tran current avg i(vb2) from=970n to=995n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $bin_sum + r
+  set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
@@ -366,11 +384,16 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
       set logic = $&r
     end
   end
+  let mean = $tin_sum / 4
+  echo "switch_point tin $x $&mean"
+  let mean = $bin_sum / 4
+  echo "switch_point bin $x $&mean"
   destroy all
 end
 
 * tout1, plates 10 mV above vout1
 foreach x 1.05 1.15 1.25 1.35 1.45 1.55 1.60
+  set tout1_sum = 0
   let level = $x + 0.01
   alter vvin dc=0.8
   alter vvout1 dc=$x
@@ -380,29 +403,40 @@ foreach x 1.05 1.15 1.25 1.35 1.45 1.55 1.60
   tran 1n 1.02u 0 5n
   meas tran current avg i(vt3) from=595n to=620n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout1_sum + r
+  set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
   meas tran current avg i(vt0) from=720n to=745n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout1_sum + r
+  set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
   meas tran current avg i(vt1) from=845n to=870n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout1_sum + r
+  set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
   meas tran current avg i(vt2) from=970n to=995n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout1_sum + r
+  set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
+  let mean = $tout1_sum / 4
+  echo "switch_point tout1 $x $&mean"
   destroy all
 end
 
 * tout2, plates 10 mV above vout2
 foreach x 0.25 0.35 0.45 0.55 0.65 0.75 0.80
+  set tout2_sum = 0
   let level = $x + 0.01
   alter vvin dc=0.8
   alter vvout2 dc=$x
@@ -412,29 +446,40 @@ foreach x 0.25 0.35 0.45 0.55 0.65 0.75 0.80
   tran 1n 1.02u 0 5n
   meas tran current avg i(vt1) from=595n to=620n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout2_sum + r
+  set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
   meas tran current avg i(vt2) from=720n to=745n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout2_sum + r
+  set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
   meas tran current avg i(vt3) from=845n to=870n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout2_sum + r
+  set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
   meas tran current avg i(vt0) from=970n to=995n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $tout2_sum + r
+  set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
+  let mean = $tout2_sum / 4
+  echo "switch_point tout2 $x $&mean"
   destroy all
 end
 
 * ser, bottom plates 10 mV above the top plates
 foreach x 0.30 0.40 0.50
+  set ser_sum = 0
   let level = $x + 0.01
   alter vvin dc=0.8
   alter vtop dc=$x
@@ -444,29 +489,40 @@ foreach x 0.30 0.40 0.50
   tran 1n 1.02u 0 5n
   meas tran current avg i(vb0) from=595n to=620n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $ser_sum + r
+  set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
   meas tran current avg i(vb1) from=720n to=745n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $ser_sum + r
+  set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
   meas tran current avg i(vb2) from=845n to=870n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $ser_sum + r
+  set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
   meas tran current avg i(vb3) from=970n to=995n > /dev/null
   let r = 0.01/abs(current)
+  let sum = $ser_sum + r
+  set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
+  let mean = $ser_sum / 4
+  echo "switch_point ser $x $&mean"
   destroy all
 end
 
 * bgnd, bottom plates 10 to 110 mV above vss, in both of its phases
 foreach x 0.00 0.05 0.10
+  set bgnd_sum = 0
   let level = $x + 0.01
   alter vvin dc=0.8
   alter vbottom dc=$&level
@@ -476,44 +532,62 @@ foreach x 0.00 0.05 0.10
   tran 1n 1.02u 0 5n
   meas tran current avg i(vb2) from=595n to=620n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb1) from=595n to=620n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb3) from=720n to=745n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb2) from=720n to=745n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb0) from=845n to=870n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb3) from=845n to=870n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb1) from=970n to=995n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
   meas tran current avg i(vb0) from=970n to=995n > /dev/null
   let r = level/abs(current)
+  let sum = $bgnd_sum + r
+  set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
+  let mean = $bgnd_sum / 8
+  echo "switch_point bgnd $x $&mean"
   destroy all
 end
 

@@ -40,22 +40,22 @@ test or run that covers it now. A second reading of the plan added the case at t
      - In High the logic waits at 2 MHz for eight consecutive above decisions (timeout 40 us), and each
        frequency step waits 6 us before its eight decisions.
      - ``make picks`` (startup against steady at Vin 0.6, 0.8 and 1.0 V, tt, ss_cold and ff_hot), recorded in
-       ``doc/calibration_picks.md``. The cocotb case with a slowly rising Vout1 comes with the logic bench.
+       ``doc/calibration_picks.md``, and the logic bench's slow-rise case (``logic_bench``).
    * - 4
      - After done the strobe stops and the SR latch holds above = 1. A later enable pulse at Vin 0.6 V reads
        the stale 1 and keeps Normal, which leaves Vout1 below its window.
      - serious
      - The latch is cleared to 0 while its clock is stopped, the first decision after reset is ignored, and
        Normal needs eight consecutive above decisions.
-     - ``above_after_stop_v`` of the offset bench. The cocotb case that holds above high through reset comes
-       with the logic bench.
+     - ``above_after_stop_v`` of the offset bench, and the logic bench's stale-above case, which holds above
+       high through reset with the model at Vin 0.6 V (``logic_bench``).
    * - 5
      - The slow-switching drop was half the true value.
      - minor
      - The budget and the model use (3 I1 + I2)/(16 f C) and (I1 + 3 I2)/(16 f C) plus the feed and charge
        paths.
-     - ``tests/test_model.py`` against the hand-solved charge balance. ``model_agreement`` comes with the model
-       bench.
+     - ``tests/test_model.py`` and ``tests/test_converter.py`` against the hand-solved charge balance, and
+       ``model_agreement`` at every corner.
    * - 6
      - The digital-supply budget was low by 1.5 to 2 times, and plain inverter chains for the dead time would
        cost 17.6 uW.
@@ -77,7 +77,7 @@ test or run that covers it now. A second reading of the plan added the case at t
      - minor
      - None in the circuit, because the force pins must be able to override the calibration. The datasheet
        limits High to Vin 0.8 V and no bench forces High above it.
-     - The datasheet's operating table (not written yet).
+     - The operating limits in ``doc/datasheet.md``.
    * - 10
      - The CPU budget was low.
      - minor
@@ -149,3 +149,10 @@ test or run that covers it now. A second reading of the plan added the case at t
      - The comparator bench runs at a 1 ns step, and both trip benches read above just before the next strobe
        edge, as the logic does.
      - ``comparator_trip`` at every corner and the crossings in ``doc/crossings.md``, ``comparator_offset``.
+   * - 20
+     - With force_en floating, the mode and freq outputs of a gate netlist read X during reset, because the
+       override multiplexer selects on an unknown.
+     - minor
+     - The override is gated by rst_n, so the outputs show the reset setting during reset whatever the force
+       pins do. force_en must still be driven once enable is high, and the datasheet says so.
+     - ``logic_reset`` (the Icarus reset test, every input held at 0, 1 and X).

@@ -52,6 +52,7 @@ def deck(setting, vin, root, header, netlist, measured):
         f".param t_settle={SETTLE_US}u t_stop={STROBE_STOP_US}u t_from={WINDOW_US[0]}u t_to={WINDOW_US[1]}u",
         f'.include "{root}/benches/lib/drive.spice"',
         f'.include "{root}/benches/lib/steady_point.spice"',
+        f'.include "{root}/benches/lib/steady_decisions.spice"',
     ]
     if measured:
         lines.append(f'.include "{root}/benches/lib/steady_window.spice"')

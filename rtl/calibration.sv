@@ -123,16 +123,13 @@ module calibration (
   end
 
   // Test override
-  // A forced code of 3 has no divider behind it, so it selects 0.5 MHz.
-  always_comb begin
-    if (force_en) begin
-      mode = force_mode;
-      freq = force_freq == 2'd3 ? FREQ_500K : force_freq;
-    end else begin
-      mode = mode_setting;
-      freq = freq_setting;
-    end
-  end
+  // The override is held off while rst_n is low, so that the outputs show the reset setting even
+  // with force_en floating. A forced code of 3 has no divider behind it, so it selects 0.5 MHz.
+  wire       forced      = force_en && rst_n;
+  wire [1:0] forced_freq = force_freq == 2'd3 ? FREQ_500K : force_freq;
+
+  assign mode = forced ? force_mode : mode_setting;
+  assign freq = forced ? forced_freq : freq_setting;
 
   assign done               = finished;
   assign sense_enable       = !finished;

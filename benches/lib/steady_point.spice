@@ -1,5 +1,5 @@
-* gamut-rail steady point: one forced setting, strobed decisions, then the strobe stopped
-* Needs: vin vdd mode_level div1_level div0_level fsw vout1_start vout2_start idraw t_settle t_stop
+* gamut-rail steady point: one forced setting, strobed until t_stop, then the strobe stopped
+* Needs: vin vdd mode_level div1_level div0_level fsw vout1_start vout2_start idraw t_stop
 
 xpv pv_out 0 pv_stack vtarget={vin} idraw={idraw}
 vpv pv_out vin 0
@@ -34,14 +34,3 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 .option klu
 
 .save v(vin) v(vout1) v(vout2) v(above) v(xcore.strobe) i(vpv) i(vload1) i(vload2) i(vmain)
-
-* the latch holds each decision until the strobe falls
-.meas tran decision_1 find v(above) when v(xcore.strobe)='vdd/2' fall=1 td=t_settle
-.meas tran decision_2 find v(above) when v(xcore.strobe)='vdd/2' fall=2 td=t_settle
-.meas tran decision_3 find v(above) when v(xcore.strobe)='vdd/2' fall=3 td=t_settle
-.meas tran decision_4 find v(above) when v(xcore.strobe)='vdd/2' fall=4 td=t_settle
-.meas tran decision_5 find v(above) when v(xcore.strobe)='vdd/2' fall=5 td=t_settle
-.meas tran decision_6 find v(above) when v(xcore.strobe)='vdd/2' fall=6 td=t_settle
-.meas tran decision_7 find v(above) when v(xcore.strobe)='vdd/2' fall=7 td=t_settle
-.meas tran decision_8 find v(above) when v(xcore.strobe)='vdd/2' fall=8 td=t_settle
-.meas tran vin_decided_v avg v(vin) from=t_settle to=t_stop
