@@ -62,13 +62,12 @@ xclkl clk_logic 0 0 vdd_clock vdd_clock clk_logic_buf sky130_fd_sc_hd__buf_1
 .save i(vclock) i(vdriver) i(vbootstrap)
 
 * Each setting runs 0.8 us for the ring to start and the bootstrap caps to fill, then one
-* switching period to measure:
-* 0 Normal at 2 MHz, 1 High at 2 MHz, 2 Normal at 1 MHz, 3 Normal at 0.5 MHz.
+* switching period to measure: 0 Normal at 2 MHz, 1 High at 2 MHz, 2 Normal at 0.5 MHz.
 .control
 set noaskquit
 let supply = @vclock[dc]
 let high = @vclock[dc]
-foreach k 0 1 2 3
+foreach k 0 1 2
   alter vmode dc = 0
   alter vdiv1 dc = 0
   alter vdiv0 dc = 0
@@ -77,10 +76,6 @@ foreach k 0 1 2 3
     alter vmode dc = $&high
   end
   if $k = 2
-    alter vdiv0 dc = $&high
-    let period = 1u
-  end
-  if $k = 3
     alter vdiv1 dc = $&high
     let period = 2u
   end

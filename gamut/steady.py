@@ -27,6 +27,7 @@ DIVIDE = {0: (0, 0), 1: (0, 1), 2: (1, 0)}
 # eight decisions at 2 MHz take 4 us more. A measured run goes on with the strobe stopped and averages one
 # whole period of the slowest clock (2 us), starting 1.9 us after the strobe's last edge.
 SETTLE_US = 4.0
+STROBE_US = 0.5
 STROBE_STOP_US = 8.1
 DECIDED_US = 8.2
 WINDOW_US = (10.0, 12.0)
@@ -34,11 +35,16 @@ WINDOW_US = (10.0, 12.0)
 MAX_STEP_NS = 20
 
 
-def deck(setting, vin, root, header, netlist, measured):
+def deck(setting, vin, root, header, netlist, measured, decisions=len(DECISIONS)):
+    """One steady run. A decision run ends 0.1 us after the strobe stops, which is after its last
+    decision; a measured run takes all eight and goes on to the window."""
     start1, start2 = model.precharge(setting.mode, vin, setting.frequency_mhz * 1e6)
     draw = "draw_high" if setting.mode else "draw_normal"
     div1, div0 = DIVIDE[setting.step]
-    stop_us = WINDOW_US[1] if measured else DECIDED_US
+    if measured and decisions != len(DECISIONS):
+        raise ValueError("a measured run takes every decision")
+    strobe_stop_us = SETTLE_US + decisions * STROBE_US + 0.1
+    stop_us = WINDOW_US[1] if measured else strobe_stop_us + 0.1
     lines = [
         f"* gamut-rail steady point, {setting.name}, Vin {vin:g} V",
         f'.include "{header}"',
@@ -49,14 +55,17 @@ def deck(setting, vin, root, header, netlist, measured):
         f".param mode_level={setting.mode} div1_level={div1} div0_level={div0} fsw={setting.frequency_mhz * 1e6:g}",
         f".param vout1_start={start1:.4f} vout2_start={start2:.4f}",
         f".param idraw={{{draw}(vin, fsw)}}",
-        f".param t_settle={SETTLE_US}u t_stop={STROBE_STOP_US}u t_from={WINDOW_US[0]}u t_to={WINDOW_US[1]}u",
+        f".param t_settle={SETTLE_US}u t_stop={strobe_stop_us:g}u t_from={WINDOW_US[0]}u t_to={WINDOW_US[1]}u",
         f'.include "{root}/benches/lib/drive.spice"',
         f'.include "{root}/benches/lib/steady_point.spice"',
-        f'.include "{root}/benches/lib/steady_decisions.spice"',
+        "* the latch holds each decision until the strobe falls",
     ]
+    lines += [f".meas tran {name} find v(above) when v(xcore.strobe)='vdd/2' fall={k} td=t_settle"
+              for k, name in enumerate(DECISIONS[:decisions], start=1)]
+    lines.append(".meas tran vin_decided_v avg v(vin) from=t_settle to=t_stop")
     if measured:
         lines.append(f'.include "{root}/benches/lib/steady_window.spice"')
-    lines += [f".tran 2n {stop_us}u 0 {MAX_STEP_NS}n", ".end", ""]
+    lines += [f".tran 2n {stop_us:g}u 0 {MAX_STEP_NS}n", ".end", ""]
     return "\n".join(lines)
 
 
@@ -88,25 +97,36 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     results = {}
 
-    def simulate(setting, measured):
+    def simulate(setting, measured, decisions=len(DECISIONS)):
         name = f"mode{setting.mode}_step{setting.step}" + ("_measured" if measured else "")
-        wanted = DECISIONS + ["vin_decided_v"] + (MEASURED if measured else [])
-        values = spice.run(deck(setting, vin, root, header, netlist, measured), folder, name, wanted)
+        if decisions < len(DECISIONS):
+            name += "_first"
+        wanted = DECISIONS[:decisions] + ["vin_decided_v"] + (MEASURED if measured else [])
+        values = spice.run(deck(setting, vin, root, header, netlist, measured, decisions), folder, name, wanted)
         for figure in ("vin_decided_v", "vin_avg_v"):
             if figure in values and abs(values[figure] - vin) > VIN_TOLERANCE:
                 raise spice.SimulationError(
                     f"{setting.name}: Vin averaged {values[figure]:.4f} V against {vin:g} V, so the run is void")
         return values
 
-    def decide(setting):
+    def held(setting):
         measured = measured_last(setting)
+
+        # Eight decisions hold only if all eight are above, so a first decision below settles a
+        # decision run in half its time.
+        if not measured:
+            values = simulate(setting, measured, decisions=1)
+            if picks.level(values[DECISIONS[0]], vdd) == 0:
+                print(f"* {setting.name}: first decision below, Vin {values['vin_decided_v']:.4f} V")
+                return False
+
         values = simulate(setting, measured)
         decisions = [picks.level(values[name], vdd) for name in DECISIONS]
         results[setting] = values
         print(f"* {setting.name}: decisions {''.join(map(str, decisions))}, Vin {values['vin_decided_v']:.4f} V")
-        return decisions
+        return rule.holds(decisions)
 
-    picked, runs = rule.probed_walk(lambda setting: rule.holds(decide(setting)), expected(vin))
+    picked, runs = rule.probed_walk(held, expected(vin))
     values = results[picked]
     if "vout1_avg_v" not in values:
         values = simulate(picked, measured=True)

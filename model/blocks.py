@@ -5,8 +5,6 @@ import os
 import re
 from pathlib import Path
 
-import numpy as np
-
 from gamut import spice
 
 from . import parameters
@@ -28,9 +26,10 @@ class Corner:
         self.temperature = float(environment["SIGNOFF_TEMP"])
 
 
-def deck(path, corner):
-    """A bench deck made runnable outside signoff: its own includes made absolute, then the corner's
-    sections and netlist. The corner's .param lines come after the deck's own, so they win."""
+def deck(path, corner, options=()):
+    """A bench deck made runnable outside signoff: its own includes made absolute, then any extra
+    .option lines, then the corner's sections and netlist. Later .param and .option lines win, so
+    the corner's parameters and the extra options replace the deck's own."""
     path = Path(path).resolve()
     lines = path.read_text().splitlines()
     body = [lines[0]]
@@ -40,12 +39,13 @@ def deck(path, corner):
             line = f'.include "{(path.parent / match[1]).resolve()}"'
         if line.strip().lower() != ".end":
             body.append(line)
-    return "\n".join(body + [f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".end", ""])
+    extra = [f".option {option}" for option in options]
+    return "\n".join(body + extra + [f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".end", ""])
 
 
-def run(root, name, corner, wanted):
+def run(root, name, corner, wanted, options=()):
     """Run benches/NAME.sp at the corner; its wanted figures and its log."""
-    figures = spice.run(deck(Path(root) / "benches" / f"{name}.sp", corner), corner.folder, name, wanted)
+    figures = spice.run(deck(Path(root) / "benches" / f"{name}.sp", corner, options), corner.folder, name, wanted)
     return figures, (corner.folder / f"{name}.log").read_text()
 
 
@@ -70,31 +70,41 @@ SWITCH_FIGURES = ["tin_worst_ohm", "bin_worst_ohm", "tout1_worst_ohm", "tout2_wo
                   "plain_on_ns"]
 PLATE_FIGURES = ([f"{name}_{k}" for k in range(4) for name in ("flying_f", "top_f", "bottom_f")]
                  + ["output1_f", "output2_f", "divider_ohm", "divider_tap_v"])
-SUPPLY_FIGURES = [f"{name}_{k}" for k in range(4) for name in ("clock_w", "driver_w", "bootstrap_w")]
+SUPPLY_FIGURES = [f"{name}_{k}" for k in range(3) for name in ("clock_w", "driver_w", "bootstrap_w")]
+# The model reads the switch curves at reltol 1e-3, where the switch bench's rows use 1e-4. That runs
+# 2.4 times faster and moved the on-resistance by at most 2% at tt (doc/simulation.md); the oxide
+# stress that the same deck prints is not used from this run.
+SWITCH_OPTIONS = ("reltol=1e-3",)
 COMPARATOR_FIGURES = ["divider_ratio", "trip_vout1_v", "trip_offset_mv", "filter_delay_us", "decision_delay_ns",
                       "energy_per_decision_fj", "power_2mhz_uw", "clear_after_stop_us", "stopped_current_na"]
 NOISE_FIGURES = ["noise_vout1_uv"]
 
 
 def drive_fit(supply, name):
-    """Static power and energy per cycle of the driver, P = P0 + E f, fitted to the three Normal runs;
-    High shares P0. Leakage at ff and 70 C makes P0 worth keeping (about 2 uW there)."""
-    frequencies = np.array([2e6, 1e6, 0.5e6])
-    powers = np.array([supply[f"{name}_0"], supply[f"{name}_2"], supply[f"{name}_3"]])
-    energy, static = np.polyfit(frequencies, powers, 1)
-    return float(static), float(energy), float((supply[f"{name}_1"] - static) / 2e6)
+    """Static power and energy per cycle of the driver, P = P0 + E f, through the Normal runs at 2 and
+    0.5 MHz; High shares P0. Leakage at ff and 70 C makes P0 worth keeping (about 2 uW there)."""
+    energy = (supply[f"{name}_0"] - supply[f"{name}_2"]) / (2e6 - 0.5e6)
+    static = supply[f"{name}_2"] - energy * 0.5e6
+    return static, energy, (supply[f"{name}_1"] - static) / 2e6
+
+
+def clock_steps(supply):
+    """Clock generator power at 2, 1 and 0.5 MHz. Its input stage runs at 8 MHz whatever the step and
+    the rest scales with f, so 1 MHz lies on the line through the other two (within 0.2% at tt)."""
+    fast, slow = supply["clock_w_0"], supply["clock_w_2"]
+    return [fast, slow + (fast - slow) / 3, slow]
 
 
 def measure(root, corner):
     """Every block bench at the corner. Returns the parameters and each bench's figures."""
-    switch, switch_log = run(root, "switch", corner, SWITCH_FIGURES)
+    switch, switch_log = run(root, "switch", corner, SWITCH_FIGURES, SWITCH_OPTIONS)
     levels, ohms = switch_curves(switch_log)
     plates, _ = run(root, "plates", corner, PLATE_FIGURES)
     supply, _ = run(root, "supply", corner, SUPPLY_FIGURES)
     comparator, _ = run(root, "comparator", corner, COMPARATOR_FIGURES)
     noise, _ = run(root, "comparator_noise", corner, NOISE_FIGURES)
 
-    # supply runs: 0 Normal 2 MHz, 1 High 2 MHz, 2 Normal 1 MHz, 3 Normal 0.5 MHz
+    # supply runs: 0 Normal 2 MHz, 1 High 2 MHz, 2 Normal 0.5 MHz
     vdd_static, vdd_normal, vdd_high = drive_fit(supply, "driver_w")
     vin_static, vin_normal, vin_high = drive_fit(supply, "bootstrap_w")
     data = {
@@ -109,7 +119,7 @@ def measure(root, corner):
         "divider_ohm": plates["divider_ohm"],
         "switch_levels_v": levels,
         "switch_ohm": ohms,
-        "clock_w": [supply["clock_w_0"], supply["clock_w_2"], supply["clock_w_3"]],
+        "clock_w": clock_steps(supply),
         "drive_vdd_j": [vdd_normal, vdd_high],
         "drive_vin_j": [vin_normal, vin_high],
         "drive_static_w": [vdd_static, vin_static],

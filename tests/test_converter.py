@@ -212,3 +212,17 @@ def test_block_deck_resolves_its_includes(tmp_path):
     assert f'.include "{tmp_path}/netlist/x.spice"' in lines
     assert lines.index('.include "/run/header.spice"') > lines.index(".param vdd=1.8")
     assert lines[-1] == ".end" and lines.count(".end") == 1
+
+
+def test_driver_fit_splits_leakage_from_switching():
+    # 2 uW of leakage and 3.5 pJ a cycle in Normal, 4 pJ in High
+    supply = {"driver_w_0": 2e-6 + 3.5e-12 * 2e6, "driver_w_1": 2e-6 + 4e-12 * 2e6, "driver_w_2": 2e-6 + 3.5e-12 * 0.5e6}
+    static, normal, high = blocks.drive_fit(supply, "driver_w")
+    assert static == pytest.approx(2e-6, rel=1e-9)
+    assert normal == pytest.approx(3.5e-12, rel=1e-9)
+    assert high == pytest.approx(4e-12, rel=1e-9)
+
+
+def test_clock_at_one_megahertz_lies_between():
+    steps = blocks.clock_steps({"clock_w_0": 2.4e-6, "clock_w_2": 1.2e-6})
+    assert steps == pytest.approx([2.4e-6, 1.6e-6, 1.2e-6])

@@ -28,14 +28,29 @@ def test_decision_run_stops_before_the_window():
     setting = steady.rule.Setting(0, 0)
     text = steady.deck(setting, 0.8, "/root", "h.spice", "n.spice", measured=False)
     assert "steady_window.spice" not in text
-    assert f".tran 2n {steady.DECIDED_US}u" in text
+    assert f".tran 2n {steady.DECIDED_US:g}u" in text
+    assert text.count("find v(above)") == 8
+
+
+def test_first_decision_run_ends_after_one_strobe():
+    setting = steady.rule.Setting(0, 0)
+    text = steady.deck(setting, 0.6, "/root", "h.spice", "n.spice", measured=False, decisions=1)
+    assert text.count("find v(above)") == 1
+    assert "t_stop=4.6u" in text
+    assert ".tran 2n 4.7u" in text
+
+
+def test_measured_run_takes_every_decision():
+    with pytest.raises(ValueError):
+        steady.deck(steady.rule.Setting(0, 2), 0.8, "/root", "h.spice", "n.spice", measured=True, decisions=1)
 
 
 def test_measured_run_covers_one_slowest_period():
     setting = steady.rule.Setting(1, 2)
     text = steady.deck(setting, 0.6, "/root", "h.spice", "n.spice", measured=True)
     assert "steady_window.spice" in text
-    assert f".tran 2n {steady.WINDOW_US[1]}u" in text
+    assert f".tran 2n {steady.WINDOW_US[1]:g}u" in text
+    assert "t_stop=8.1u" in text
     assert steady.WINDOW_US[1] - steady.WINDOW_US[0] == 1 / 0.5
     assert "mode_level=1 div1_level=1 div0_level=0 fsw=500000" in text
 

@@ -237,3 +237,31 @@ startup benches get their Vin.
 
 `make picks` matched each printed line by the text `vin=1`, but a startup sweep run by hand with `--at vin=1.0`
 prints `vin=1.0`, so the three points at 1.0 V read as misses. Fix: the reader compares the printed Vin as a number.
+
+## Model missed the driver's leakage at ff_hot
+
+The first model bench took the driver's gate drive as energy per cycle times f, from its power at 2 MHz. At ff_hot
+the model's digital power came out 4.5 uW against 6.2 uW in the transistors and its efficiency 68.1% against 62.3%,
+while tt and ss_cold agreed within a point. The driver's power at 2, 1 and 0.5 MHz (9.13, 5.65 and 3.88 uW) shows a
+static part of about 2.2 uW, leakage at 70 C. Fix: the model bench takes static power and energy per cycle from the
+Normal runs of the supply bench, and the model then gave 63.0% at ff_hot.
+
+## Fast-switching limit from farad capacitors lost every digit
+
+The first fast-switching limit made the capacitors stiff with 1 F each. The one-period map then sat within 1e-8 of
+identity, and the periodic solution gave Vout1 of 0.58 V in High at Vin 0.6 V. Fix: 1 uF capacitors at 100 kHz,
+which stay stiff within 0.1% and keep the map well conditioned. The tests hold the limit to the hand results of
+2.75 R (Normal) and 3 R (High).
+
+## Reset test read unknown outputs with force_en floating
+
+The logic bench's reset test counted 6 unknown output bits: with force_en at X, the override multiplexer passed the
+X to mode and both freq bits at both checks, and a generic-gate netlist of the RTL agreed. Fix: the override is
+gated by rst_n, so the outputs show the reset setting during reset whatever the force pins do.
+
+## Flow failed setup by 231 ns after the override was gated
+
+Gating the override with rst_n made a combinational path from rst_n to mode and freq. The SDC's 20 ns bound on
+rst_n then met the 250 ns output delay on that path, and the slack read -231 ns at both corners. The path has no
+relation to clk, because those outputs change only with enable, which also holds the ring in reset. Fix: a false
+path from rst_n to the outputs, with its reason in the SDC. The slack came back to 0.78 ns (slow) and 0.21 ns (fast).

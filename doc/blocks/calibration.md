@@ -20,7 +20,7 @@ The RTL is `rtl/calibration.sv` (module `calibration`). It is one state machine 
 | sense_enable | out | 1 | gates the comparator strobe, low after done |
 | logic_clock_enable | out | 1 | lets the clock generator run clk, low after done |
 
-The outputs always show the setting in use. With force_en high, mode and freq follow the force pins at once, while the calibration keeps running in the background on decisions that the forced setting produced. Its result is then of no use, and a reset is needed after force_en is released to calibrate again.
+The outputs always show the setting in use. With force_en high and rst_n high, mode and freq follow the force pins at once, while the calibration keeps running in the background on decisions that the forced setting produced. Its result is then of no use, and a reset is needed after force_en is released to calibrate again. While rst_n is low the override is held off and the outputs show the reset setting, so a floating force_en cannot make them unknown during reset. force_en must be driven while enable is high.
 
 ## Registers
 
@@ -121,4 +121,4 @@ Each run takes about 33 s on one thread.
 
 To see that the bench can fail, we built three altered copies of the logic outside the project and ran the same deck on each. A Normal timeout of 47 cycles gave cosim_errors = 4, a fallback that keeps the failed frequency gave 2, and clk and rst_n swapped in the wrapper gave 20. These copies are not kept.
 
-We also ran `verilator --lint-only -Wall` (clean), compiled the RTL with Icarus (`iverilog -g2012`), and synthesised it with Yosys (read_slang, synth, then dfflibmap and abc on the typical sky130_fd_sc_hd Liberty). Yosys mapped it to 108 cells and 20 flip-flops with asynchronous reset or set, about 1030 um2, and its `check -assert` passed. The kit's OpenROAD flow, the cocotb bench around the model, the Icarus reset test and a run with the comparator and clock generator in the loop were not run here.
+We also ran `verilator --lint-only -Wall` (clean), compiled the RTL with Icarus (`iverilog -g2012`), and synthesised it with Yosys (read_slang, synth, then dfflibmap and abc on the typical sky130_fd_sc_hd Liberty). Yosys mapped it to 108 cells and 20 flip-flops with asynchronous reset or set, about 1030 um2, and its `check -assert` passed. The kit's OpenROAD flow is in `calibration_flow.md`, the cocotb bench around the model and the Icarus reset test in `calibration_bench.md`, and the whole circuit with the comparator and clock generator in the loop is the startup bench.

@@ -39,9 +39,9 @@ A failing case stays in the count. If a cocotb test stops before its last case (
 
 `tests/logic/reset_tb.sv` holds rst_n low and every other input at 0, at 1 and at X in turn, one vvp run each. rst_n starts at X and falls at 10 ns, because a 0 from time 0 would lose its negedge in the time-0 race. The outputs are read at 20 ns, after reset and before any clock edge, and again after three clock edges under reset. The figure counts output bits (mode, freq[1], freq[0], done, sense_enable, logic_clock_enable), so each of the six checks can add up to six.
 
-Verilog takes an X condition in an `if` as false, and Icarus follows it, so with force_en at X the force mux in the RTL quietly shows the calibrated reset setting. Gates would not. To count what silicon would do, every input held at X is also driven to 0 and to 1 in turn at each check (clock still, rst_n low), and an output bit that follows it counts as unknown. With all inputs at X, mode and both freq bits follow force_en, so each X check adds 3. A Yosys generic-gate netlist of the same RTL (`synth`, then simulated with Yosys's own cell models) reads X on exactly those three bits at both checks, which agrees.
+Verilog takes an X condition in an `if` as false, and Icarus follows it, so an RTL override written with `if` would quietly show the calibrated setting with force_en at X, where gates would not. To count what silicon would do, every input held at X is also driven to 0 and to 1 in turn at each check (clock still, rst_n low), and an output bit that follows it counts as unknown.
 
-This is a property of the interface rather than of the reset. force_en overrides at once and in every state, and it is a pin of `gamut_rail` with nothing to hold it. We would gate the override with rst_n (`force_en && rst_n`), so reset always shows the calibrated reset setting while the enable pin is low, write the mux as a conditional operator so RTL simulation shows the X that gates would, and give the force_en pin a pull-down at the top level.
+The first version of the logic failed this test with 6 unknowns: with every input at X, mode and both freq bits followed force_en at both checks, and a Yosys generic-gate netlist of the same RTL read X on exactly those bits. The override is now gated by rst_n and written with conditional operators, so during reset the outputs show the reset setting whatever the force pins do, and RTL simulation shows the X that gates would once rst_n is high. force_en must still be driven while enable is high.
 
 ## Planted fault
 
@@ -49,20 +49,20 @@ This is a property of the interface rather than of the reset. force_en overrides
 
 ## Results
 
-Made by `python3 tests/logic/run.py` in the work tree, and the same figures through `signoff sim` with the bench added to a copy of `signoff/gamut_rail.toml` (`--corner tt`). The model's corner files were still the hand-written placeholders, so the picks below will move when they are regenerated.
+Made by `python3 tests/logic/run.py` in the work tree on the commit that added the bench, with the corner files that `make model-corners` generated from the model bench (schematic blocks, extracted power stage).
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | cases | 152 |
-| reset_unknowns | 6 (0 X or Z, 6 following an X input, from force_en at X) |
+| reset_unknowns | 0 |
 | reset_cases | 6 |
-| run time | 10.4 s wall, 10.9 s CPU through signoff |
+| run time | about 10 s wall and CPU |
 
 | Corner | Picks over Vin | Latest done |
 |---|---|---|
-| tt | High 0.5 MHz to 0.72 V, Normal 1 MHz at 0.73 V, Normal 0.5 MHz from 0.74 V | E99 (49.0 us after E1) |
-| ss_cold | High 0.5 MHz to 0.74 V, Normal 0.5 MHz from 0.75 V | E103 (51.0 us) |
-| ff_hot | High 0.5 MHz to 0.72 V, Normal 1 MHz at 0.73 V, Normal 0.5 MHz from 0.74 V | E98 (48.5 us) |
+| tt | High 0.5 MHz to 0.71 V, Normal 1 MHz at 0.72 V, Normal 0.5 MHz from 0.73 V | E97 |
+| ss_cold | High 0.5 MHz to 0.72 V, Normal 1 MHz at 0.73 V, Normal 0.5 MHz from 0.74 V | E97 |
+| ff_hot | High 0.5 MHz to 0.71 V, Normal 1 MHz at 0.72 V, Normal 0.5 MHz from 0.73 V | E97 |
 
-The slow-rise case used a time constant of 14.6 us in High at tt, and its first above decision in High came on E80.
+The planted fault was checked on a copy with the placeholder corner files that came before the generated ones, where it gave 135 failures of 152.

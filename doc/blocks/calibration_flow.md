@@ -28,7 +28,7 @@ clk is the 2 MHz logic clock from the clock generator, so the period is 500 ns. 
 
 The comparator is strobed by clk gated by sense_enable, and the logic samples above on the same rising edge. So above only moves after that edge, by the comparator's own decision delay, and each sample is the decision of the previous edge. The hold margin of the above path is exactly that delay. The comparator bench (`benches/comparator.sp`, schematic, 10 mV overdrive) gave 2.2 ns at ff_hot, 4.6 ns at tt and 37.8 ns at ss_cold. The SDC therefore sets the minimum input delay of above to 2.0 ns, under the fastest decision, and the maximum to 100 ns, well over the slowest decision and well inside the period. The two gates by which the strobe lags clk in the clock generator only add hold margin and are left out.
 
-rst_n comes from the enable pin and has no timing relation to clk. It gets a 20 ns bound (set_max_delay with -ignore_clock_latency) so that its net stays short, and its removal checks are dropped. The force pins are static test pins. They are timed as if they moved on clk, which is stricter than they need.
+rst_n comes from the enable pin and has no timing relation to clk. It gets a 20 ns bound (set_max_delay with -ignore_clock_latency) so that its net stays short, and its removal checks are dropped. rst_n also gates the test override, so it reaches mode and freq through gates. Those outputs change only with enable, which also holds the clock generator's ring in reset, so that path is false. The force pins are static test pins. They are timed as if they moved on clk, which is stricter than they need.
 
 The clock generator latches sense_enable and logic_clock_enable while clk is low, so every output must settle within the high phase (output delay 250 ns). Those latches are closed while the outputs move, so the minimum output delay is 0.
 
@@ -44,25 +44,20 @@ cell_count counts every instance except tap, filler and decap cells. core_area_u
 
 ## Results
 
-The figures were made by
-
-    signoff sim build/flow/test.toml flow --corner tt --out build/flow/sim
-
-where `build/flow/test.toml` is a copy of `signoff/gamut_rail.toml` with the flow bench added. The bench runs `python3 flow/run_flow.py`, and a second run gave the same figures.
+The figures were made by `python3 flow/run_flow.py` in the work tree, on the RTL with the override gated by rst_n and the SDC above. An earlier run through `signoff sim` with the flow bench added to a copy of `signoff/gamut_rail.toml`, on the RTL before that change, gave the same slack within 10 ps.
 
 | Figure | Value | Worst path |
 |---|---|---|
-| slack_slow_ns (ss_100C_1v60) | 0.772 | hold, mode_setting to itself |
-| slack_fast_ns (ff_n40C_1v95) | 0.211 | hold, mode_setting to itself |
-| setup slack, slow and fast (ns) | 19.33, 19.72 | rst_n to the FIRST register, against the 20 ns bound |
-| hold slack of above, fast (ns) | 2.04 | above to run[0] |
+| slack_slow_ns (ss_100C_1v60) | 0.780 | hold, mode_setting to itself |
+| slack_fast_ns (ff_n40C_1v95) | 0.213 | hold, mode_setting to itself |
+| setup slack, slow and fast (ns) | 19.30, 19.71 | rst_n to the FIRST register, against the 20 ns bound |
 | route_violations | 0 | |
-| power_2mhz_uw (tt_025C_1v80) | 3.05 | sequential 1.76, clock tree 0.85, combinational 0.43 |
+| power_2mhz_uw (tt_025C_1v80) | 3.58 | |
 | leakage_nw (tt_025C_1v80) | 0.70 | |
-| cell_count | 170 | 20 registers, 12 port buffers (clkdlybuf4s15_1), 3 clock buffers |
-| core_area_um2 | 2758 | 49% utilisation |
+| cell_count | 163 | |
+| core_area_um2 | 2734 | |
 
-The register-to-register setup slack is nearly the whole period and is not listed.
+The register-to-register setup slack is nearly the whole period and is not listed. The first run with the gated override failed setup by 231 ns, because the 20 ns bound on rst_n and the 250 ns output delay then applied to the new path from rst_n to mode and freq. `doc/failures.md` keeps it.
 
 ## Limits of these figures
 

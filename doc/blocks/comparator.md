@@ -74,11 +74,11 @@ Mismatch, `signoff sim -j 2 signoff/gamut_rail.toml offset --corner tt` (the row
 | vout1_offset_mv, range | -12.2 to 17.8 mV |
 | above_after_stop_v, highest | 1.0 uV |
 
-The draws follow the order of the instances in the netlist, so reordering devices gives another set of 40 samples. An earlier order of the same circuit gave a sigma of 6.09 mV and a mean of 3.5 mV.
+The CI runs since the per-strobe reader (for example that of 12c1895) give a sigma of 6.49 mV for the same 40 samples, which `doc/results.md` keeps. The draws follow the order of the instances in the netlist, so reordering devices gives another set of 40 samples. An earlier order of the same circuit gave a sigma of 6.09 mV and a mean of 3.5 mV.
 
 ## Known limits
 
 - Power at 2 MHz is 0.31 uW at tt and 0.60 uW at ff_hot. From a run with split supplies outside signoff, half (ff_hot) to 60% (tt) goes through the tail, mostly the channel charge of the input pair (W L = 6 um2 each) and the p and n nodes, which every reset dumps to vss. The clear timer takes about 20 nA at tt and 35 nA at ff_hot.
 - The strobe kicks the sense node through the input pair's gate capacitance. During the high phase sense sits 5.7 mV (tt), 2.6 mV (ss_cold) and 9.1 mV (ff_hot) above the unloaded divider copy. The reference has 3 pF behind 10 kOhm and recovers within tens of ns, while sense has 1.1 pF behind 0.98 MOhm, so the kick leaves a systematic trip shift of a few mV, which the trip points above include.
 - The clear time was checked at the three corners only. Its margin to 0.4 us at ff_hot is 3 times and to 5 us at ss_cold 2.6 times.
-- Noise was not simulated. The comparator's noise needs a .noise estimate, which has not been made.
+- Noise is an estimate from .noise in its own deck, 0.53 to 0.93 mV rms on Vout1 over the corners (`comparator_noise.md`), well under the offset.

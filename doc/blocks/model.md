@@ -36,7 +36,7 @@ The two limits have known answers that the tests hold it to. With stiff rails an
 | clock generator | its measured power at the step in use, strobe and logic clock stopped |
 | comparator | its supply current with the strobe stopped, as after done |
 
-The driver's static power matters at ff and 70 C, where leakage adds about 2 uW on top of the switching energy. It is fitted, together with the energy per cycle, to the driver's power at 2, 1 and 0.5 MHz. The calibration logic itself is not in the model or in the transistor steady runs, and its power from the flow is listed apart in the datasheet.
+The driver's static power matters at ff and 70 C, where leakage adds about 2 uW on top of the switching energy. It is found, together with the energy per cycle, from the driver's power at 2 and 0.5 MHz, which an earlier run at 1 MHz confirmed to lie on one line. The calibration logic itself is not in the model or in the transistor steady runs, and its power from the flow is listed apart in the datasheet.
 
 ## Parameters
 
@@ -44,10 +44,10 @@ The model bench (`python3 -m model.bench`, signoff bench `model`) runs the block
 
 | Parameter | Block bench |
 |---|---|
-| switch on-resistance against node level, each kind | `benches/switch.sp`: each switch with its driver clocked at 2 MHz, plate 10 mV from the other terminal |
+| switch on-resistance against node level, each kind | `benches/switch.sp` at reltol 1e-3 (`doc/simulation.md`): each switch with its driver clocked at 2 MHz, plate 10 mV from the other terminal |
 | flying capacitance, top and bottom plate capacitance | `benches/plates.sp`: AC current of the extracted stage with every switch off, each plate driven in turn |
 | rail capacitance, divider resistance | `benches/plates.sp`: AC of the rail capacitor and the stage at each rail, operating point of the divider |
-| clock generator power at each step, driver power and bootstrap current | `benches/supply.sp`: clock generator, driver and stage with every plate held at Vin, Normal at 2, 1 and 0.5 MHz and High at 2 MHz |
+| clock generator power at each step, driver power and bootstrap current | `benches/supply.sp`: clock generator, driver and stage with every plate held at Vin, Normal at 2 and 0.5 MHz and High at 2 MHz. The clock generator at 1 MHz lies on the line through the other two, because its input stage runs at 8 MHz at every step and the rest scales with f (0.2% at tt against a run at 1 MHz) |
 | trip point, decision delay, energy per decision, stopped current | `benches/comparator.sp` |
 | decision noise on Vout1 | `benches/comparator_noise.sp`, an estimate (`doc/blocks/comparator_noise.md`) |
 

@@ -1,0 +1,112 @@
+# gamut-rail datasheet
+
+gamut-rail is a dual-output switched-capacitor supply for a sensor chip that runs from an on-chip photovoltaic stack, on SKY130. It takes the stack's terminal, 0.6 to 1.0 V, and makes Vout1 (1.05 to 1.47 V at 10 uA) and Vout2 (0.33 to 0.70 V at 5 uA) from one power stage of four 100 pF MIM capacitors. Those ranges are the model's over Vin at the three corners, ripple included. The transistors give 1.14 to 1.48 V and 0.37 to 0.58 V at Vin 0.6, 0.8 and 1.0 V. At enable a small state machine picks the conversion mode and the lowest switching frequency that keeps Vout1 above 1.05 V, raises done and stops its own clock. After that the converter runs open loop at the picked setting.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted stage" means the power stage as drawn and extracted (capacitance only) with the other blocks as schematics and estimated wire loads between them. FIGURES_RUN
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| vin | in | 0.6 to 1.0 V | photovoltaic stack terminal, 200 pF on chip |
+| vout1 | out | 0.95 to 1.60 V window | first rail, 200 pF on chip, load 10 uA |
+| vout2 | out | 0.25 to 0.80 V window | second rail, 200 pF on chip, load 5 uA |
+| vdd | supply | 1.62 to 1.98 V | digital supply of the clock generator, driver, comparator and logic |
+| vss | supply | 0 V | ground |
+| clk_in | in | vdd CMOS, 8 MHz | input clock |
+| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring |
+| vref | in | 0.6 V through at most 10 kOhm | comparator reference, 5.5 pF filter on chip |
+| force_en | in | vdd CMOS, must be driven | high selects force_mode and force_freq once enable is high |
+| force_mode | in | vdd CMOS | forced mode, 0 Normal, 1 High |
+| force_freq1, force_freq0 | in | vdd CMOS | forced frequency code, 0 = 2 MHz, 1 = 1 MHz, 2 and 3 = 0.5 MHz |
+| mode | out | vdd CMOS | mode in use |
+| freq1, freq0 | out | vdd CMOS | frequency code in use |
+| done | out | vdd CMOS | calibration finished |
+
+## Operating range
+
+| Condition | Range |
+|---|---|
+| Vin | 0.6 to 1.0 V, from a stack that can supply the draw (about 25 uA at Vin 0.6 V in High) |
+| vdd | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Loads | 10 uA on Vout1 and 5 uA on Vout2 |
+| High mode | Vin up to 0.8 V only |
+
+## How it works
+
+Four flying capacitors rotate through four roles, one step per phase, so that in every phase two of them charge from Vin in series, one feeds Vout1 stacked on Vin and one feeds Vout2 alone. Normal mode gives 3/2 and 1/2 of Vin, High mode 2 and 1. The clock generator divides the 8 MHz input into four non-overlapping phases at 2, 1 or 0.5 MHz, and the switch driver turns them into the 44 gate signals, bootstrapping the NMOS gates of the switches that sit near Vin.
+
+After enable the logic runs Normal at 2 MHz and strobes the comparator every 0.5 us through a 4/7 divider on Vout1 against the 0.6 V reference. Eight consecutive above decisions keep Normal, otherwise it moves to High after 24 us. It then halves the frequency while eight decisions after each step stay above, keeps the last frequency that held and raises done. The picks over Vin, from the model at each corner (model bench, `make model-corners`):
+
+| Vin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.60 to 0.71 V | High 0.5 MHz | High 0.5 MHz | High 0.5 MHz |
+| 0.72 V | Normal 1 MHz | High 0.5 MHz | Normal 1 MHz |
+| 0.73 V | Normal 0.5 MHz | Normal 1 MHz | Normal 0.5 MHz |
+| 0.74 to 1.00 V | Normal 0.5 MHz | Normal 0.5 MHz | Normal 0.5 MHz |
+
+The transistors pick the same at Vin 0.6, 0.8 and 1.0 V at every corner, both in the steady bench and with the logic in the loop (`doc/calibration_picks.md`).
+
+![Outputs and efficiency against Vin](datasheet/outputs_vs_vin.png)
+
+*Outputs and efficiency at the calibrated setting against Vin. Lines: the model at each corner, from its corner files (`make model-corners`). Points: the steady bench (transistors, extracted stage) in RUN_STEADY. Drawn by `tools/datasheet_plots.py`.*
+
+## Specification
+
+ROWS_TABLE
+
+## Losses at Vin 0.8 V
+
+From the model at its pick, Normal 0.5 MHz, at each corner (model bench in `make model-corners`, parameters from block benches on the extracted stage). Transistor efficiency from the steady bench in RUN_STEADY.
+
+LOSS_TABLE
+
+Conduction is the charge-sharing and switch loss of the network, and bottom plate and junctions the charge of the plates' capacitance to ground. Gate drive includes about 2.2 uW of leakage at ff_hot, which is why the efficiency falls there. The calibration logic is not in these figures. Its power from the flow is 3.6 uW at 2 MHz during calibration (tt Liberty, 0.1 toggles a cycle on every net) and 0.7 nW after done, when its clock is stopped. digital_power (8.13 uW at tt) counts the transistor blocks only.
+
+## Output impedance
+
+From the model at Vin 0.8 V, Normal 0.5 MHz. The slow-switching limit has the switches 1000 times stiffer, and the fast-switching limit has capacitors too stiff to move within a cycle.
+
+IMPEDANCE_TABLE
+
+## Start-up
+
+From enable to done with Vout1 held above 0.95 V, startup bench with the logic in the loop (whole circuit, extracted stage), from `make picks` on commit df7bc44:
+
+| Vin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.6 V | 56.1 us | 55.1 us | 63.0 us |
+| 0.8 V | 29.1 us | 29.1 us | 31.5 us |
+| 1.0 V | 27.1 us | 27.1 us | 27.5 us |
+
+startup_time holds it to 50 us at Vin 0.8 V only. At 0.6 V the logic must first see Normal time out (24 us) before it tries High.
+
+![Start-up](datasheet/startup.png)
+
+*Start-up at Vin 0.8 V, tt, RUN_STARTUP. Drawn by `tools/datasheet_plots.py`.*
+
+## Comparator
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| trip point on Vout1 | 1.0508 V | 1.0498 V | 1.0548 V | schematic, model bench |
+| decision delay, 10 mV overdrive | 4.5 ns | 36.5 ns | 2.2 ns | schematic, model bench |
+| offset sigma on Vout1, 40 samples | 6.49 mV | | | schematic, offset bench |
+| input-referred noise on Vout1 (estimate) | 0.73 mV | 0.53 mV | 0.93 mV | schematic, `.noise` |
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator is biased in a state that stands for its integration phase and `.noise` is integrated over the equivalent bandwidth of that window (`doc/blocks/comparator_noise.md`). The kit's res_xhigh_po makes almost no noise in ngspice, so the divider's share is 4kTR of its measured resistance.
+
+## Operating limits
+
+- High mode is for Vin up to 0.8 V. Above that the top plates reach 2 Vin, which is beyond vdd at its lowest. The force pins can still select it, so do not force High above Vin 0.8 V.
+- Calibration runs once after each rising edge of enable. A chip that picked High at low light keeps High when the light rises: in the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage) a chip calibrated at Vin 0.64 V kept High at Vin 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again when Vin passes 0.8 V.
+- force_en must be driven. During reset the outputs show the reset setting whatever the force pins do, but once enable is high a floating force_en leaves mode and freq undefined.
+
+## Layout
+
+The power stage is drawn by `layout/power_stage.py` (gdstk): 20 transmission gates, 4 ground switches and the four 100 pF MIM arrays in 696 x 353 um (0.246 mm2). It is clean in Magic's and KLayout's DRC, matches its schematic in Netgen, and every whole-core bench simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The rail capacitors (three 200 pF MIM banks) and the logic (2734 um2 of core area in the flow) are not drawn here.
+
+![Power stage layout](layout/power_stage.png)
+
+*The power stage, rendered from build/gds/power_stage.gds by `layout/plot.py`.*
