@@ -45,17 +45,17 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
 .option reltol=1e-4
 .option klu
-.tran 2n 8u 0 20n
+.tran 2n 12u 0 20n
 .save v(main_src) v(period) v(target) v(vin) v(vout1) v(vout2) v(xcore.ph0) v(clk_logic) i(vmain) i(vclock) i(vdriver)
 
-.meas tran vin_avg_v avg v(vin) from=4u to=8u
-.meas tran vout1_avg_v avg v(vout1) from=4u to=8u
-.meas tran vout2_avg_v avg v(vout2) from=4u to=8u
-.meas tran vout1_pp_v pp v(vout1) from=4u to=8u
+.meas tran vin_avg_v avg v(vin) from=8u to=12u
+.meas tran vout1_avg_v avg v(vout1) from=8u to=12u
+.meas tran vout2_avg_v avg v(vout2) from=8u to=12u
+.meas tran vout1_pp_v pp v(vout1) from=8u to=12u
 .meas tran vout1_ripple_mv param='1000*vout1_pp_v'
-.meas tran imain avg i(vmain) from=4u to=8u
-.meas tran iclock avg i(vclock) from=4u to=8u
-.meas tran idriver avg i(vdriver) from=4u to=8u
+.meas tran imain avg i(vmain) from=8u to=12u
+.meas tran iclock avg i(vclock) from=8u to=12u
+.meas tran idriver avg i(vdriver) from=8u to=12u
 .meas tran pclock_uw param='-1e6*vdd*iclock'
 .meas tran pdriver_uw param='-1e6*vdd*idriver'
 .meas tran pdig_uw param='-1e6*vdd*(imain + iclock + idriver)'
@@ -63,7 +63,7 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
 .control
 run
-meas tran vin_check avg v(vin) from=4u to=8u
+meas tran vin_check avg v(vin) from=8u to=12u
 let vin_miss_mv = 1000*abs(vin_check - v(target)[0])
 if vin_miss_mv > 25
   echo Error: Vin missed its target by more than 25 mV, so this run is void
@@ -73,10 +73,10 @@ end
 let half = v(main_src)[0]/2
 let worst = 0
 let expected = v(period)[0]
-meas tran last when v(xcore.ph0)=$&half rise=1 td=4u
+meas tran last when v(xcore.ph0)=$&half rise=1 td=8u
 let n = 2
 dowhile n <= 4
-  meas tran edge when v(xcore.ph0)=$&half rise=$&n td=4u
+  meas tran edge when v(xcore.ph0)=$&half rise=$&n td=8u
   let error = abs(edge - last - expected)
   if error > worst
     let worst = error
@@ -85,10 +85,10 @@ dowhile n <= 4
   let n = n + 1
 end
 let expected = 500n
-meas tran last when v(clk_logic)=$&half rise=1 td=4u
+meas tran last when v(clk_logic)=$&half rise=1 td=8u
 let n = 2
 dowhile n <= 8
-  meas tran edge when v(clk_logic)=$&half rise=$&n td=4u
+  meas tran edge when v(clk_logic)=$&half rise=$&n td=8u
   let error = abs(edge - last - expected)
   if error > worst
     let worst = error

@@ -40,6 +40,13 @@ The power stage is drawn, DRC clean in Magic and KLayout and LVS matched through
 simulates its extracted netlist (capacitance only). The estimated wire loads that remain, the phase lines and the
 driver-to-gate runs outside the stage, live in `netlist/wire_loads.spice`, which the core includes.
 
+The model in `model/` treats the stage as a linear switched network whose switches, plate parasitics, rail
+capacitors, driver and clock-generator power and comparator figures come from block benches at the same corner
+(`doc/blocks/model.md`). It gives the outputs, ripple, output impedance with its slow- and fast-switching limits,
+efficiency with every loss, and the calibration's pick at any Vin. The logic has a cocotb bench around the model
+and an Icarus reset test (`doc/blocks/calibration_bench.md`), and goes through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (`doc/blocks/calibration_flow.md`). `doc/datasheet.md` is the datasheet for a designer who uses the IP.
+
 ## Results
 
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole

@@ -265,3 +265,11 @@ Gating the override with rst_n made a combinational path from rst_n to mode and 
 rst_n then met the 250 ns output delay on that path, and the slack read -231 ns at both corners. The path has no
 relation to clk, because those outputs change only with enable, which also holds the ring in reset. Fix: a false
 path from rst_n to the outputs, with its reason in the SDC. The slack came back to 0.78 ns (slow) and 0.21 ns (fast).
+
+## Shorter function window let the router fault through
+
+To save CPU time the function bench was moved to average from 4 to 8 us instead of 8 to 12 us. Its figures at tt
+hardly moved (window margin 139.30 against 139.59 mV), but in CI the planted router fault, which leaves every series
+link open in Normal, was no longer caught. The rails start precharged and only drift away from their windows once no
+charge reaches them, and 4 us was not long enough for them to leave. Fix: the bench went back to 8 to 12 us, so
+that a dead charge path shows.

@@ -102,11 +102,6 @@ starts at 21 ns instead of 146 ns and each run is 0.575 us instead of 0.7 us. No
 runs (`--samples 0`): 4.704 against 4.744 ns at tt, 7.075 against 7.081 ns at ss_cold and 3.784 against 3.782 ns
 at ff_hot, all far from the row's 1 ns. A run at ss_cold took 23.1 CPU-seconds against 25.7.
 
-The function bench averages from 4 to 8 us instead of 8 to 12 us. The rails start 30 mV from their settled values
-and settle with a time constant near 1.2 us, so by 4 us only about 1 mV is left. At tt the window margin read
-139.30 mV against 139.59 mV, the digital power 8.1325 uW against 8.1342 uW and the period error 0.09 ns against
-0.08 ns, and the run took 127 s against 232 s.
-
 A decision run of the steady bench first takes one decision. Eight decisions hold only if all eight are above, so a
 first decision below ends the question at half the cost, and only a first decision above goes on to the run of
 eight. At tt and Vin 0.6 V the Normal 2 MHz run took 100 s instead of 151 s, with the same pick and figures.
