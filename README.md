@@ -50,10 +50,12 @@ sky130_fd_sc_hd (`doc/blocks/calibration_flow.md`). `doc/datasheet.md` is the da
 ## Results
 
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole
-`.ci/run` on a clean clone of commit 12c1895, which took 20 min 20 s on eight cores and 125.5 CPU-minutes. Every
+`.ci/run` on a clean clone of commit 7ab61bc, which took 20 min 16 s on eight cores and 121.6 CPU-minutes. Every
 whole-core figure simulates the power stage as drawn and extracted (capacitance only), with the other blocks as
 schematics and estimated wire loads between them. signoff prints these rows as met "on the schematic", because not
-every block is drawn yet. The whole table is in `doc/results.md`, and what is still open is in `signoff/pending`.
+every block is drawn yet. gamut_rail signs off (SIGNOFF PASS). power_stage stays OPEN, because signoff holds its one
+row until the other blocks are drawn. The whole table and the planted faults are in `doc/results.md`, and what is
+still open is in `signoff/pending`.
 
 | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|
@@ -69,12 +71,18 @@ every block is drawn yet. The whole table is in `doc/results.md`, and what is st
 | ripple | 10.8 mV | at most 50 mV | ff_hot, Vin 0.6 V | met |
 | digital_power | 8.13 uW | at most 10 uW | tt | met |
 | comparator_offset | 6.49 mV sigma, 40 samples | at most 10 mV | tt | met |
+| model_agreement | 4.47 mV (4.0 to 4.5 mV over the corners) | at most 20 mV | tt | met |
+| calibration_window_stretch | 0 steps of 41 | 0 | every corner | met (stretch) |
+| logic_bench | 0 failures of 152 cases | 0 | one run | met |
+| logic_reset | 0 unknown outputs | 0 | one run | met |
+| flow_slack_slow | 0.780 ns | at least 0 | ss_100C_1v60, 5% derate | met |
+| flow_slack_fast | 0.213 ns | at least 0 | ff_n40C_1v95, 5% derate | met |
+| flow_route | 0 violations | 0 | one run | met |
 | comparator_trip (own row) | 4.8 mV above 1.05 V | within 30 mV | ff_hot | met |
 | clock_count (own row) | 0.08 ns period error | at most 5 ns | tt | met |
 | nonoverlap (own row) | 3.26 ns smallest gap, 20 samples a corner | at least 1 ns | ff_hot | met |
 | switch_resistance (own row) | 2.19 kOhm (984 Ohm at tt) | at most 3 kOhm | ss_cold | met |
 | stage_efficiency (power_stage) | 62.3% (75.3% at tt) | at least 50% | ff_hot | met, held open by signoff until the other blocks are drawn |
-| model_agreement, logic and flow rows | | | | not built, pending |
 
 The steady bench takes its decisions from the core's own comparator. It picks High at 0.5 MHz for Vin 0.6 V and
 Normal at 0.5 MHz for 0.8 and 1.0 V at every corner, and the startup bench's logic ends on the same pick at all nine
@@ -83,13 +91,17 @@ extracted stage, other blocks schematic) start-up takes 27 to 32 us at Vin 0.8 a
 0.6 V, where the logic must also try High. Every bench that hangs on a decision or a count runs at reltol 1e-4 with KLU, which
 `doc/simulation.md` compares with a ten times tighter reltol.
 
+The model agrees with the transistors within 4.5 mV on Vout1 at Vin 0.8 V at every corner, and within about a point
+on efficiency at Vin 0.8 and 1.0 V (`doc/datasheet.md` has its losses, output impedance and the calibration's picks
+over Vin).
+
 ## Operating limits
 
 High mode is for Vin up to 0.8 V. Calibration runs once after enable, so a chip that picked High keeps it when the
 light later rises. In the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage, other blocks
 schematic), a chip calibrated at Vin 0.64 V kept High
 when Vin rose to 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again
-when Vin passes 0.8 V.
+when Vin passes 0.8 V. force_en must be driven while enable is high.
 
 ## Using it
 
@@ -104,8 +116,13 @@ Two commands do all the set-up on a fresh machine, given the tools below:
 | `make layout` | the power stage's GDS in `build/gds` (gdstk, from the package registry) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make light-rise` | the light rising after calibration in High, recorded in `doc/light_rise.md` |
+| `make model-corners` | the model bench at tt, ss_cold and ff_hot, and its measured parameters copied to `model/corners/` (generated files, read by the logic bench) |
+| `make logic` | the logic's cocotb bench around the model and its Icarus reset test |
+| `make flow` | the logic through the kit's stock OpenROAD flow, with its slack, route violations and power |
+| `python3 tools/datasheet_plots.py --run RUN --startup FILE` | the datasheet's curves in `doc/datasheet/`, from a signoff run folder and a startup waveform |
 
-The project needs ngspice 45 with its `vlnggen` command, Verilator, Magic, Netgen, KLayout, Python 3 with pytest and
-gdstk, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at
+The project needs ngspice 45 with its `vlnggen` command, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with pytest, gdstk, NumPy
+and cocotb (matplotlib only for the plots), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at
 every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list in `signoff/pending`, which CI prints.

@@ -1,6 +1,6 @@
 # Sign-off table
 
-Written by `signoff run` (its spec/table.md), copied unchanged from the CI run on a clean clone of commit 12c1895. Whole-core figures simulate the extracted power stage with the other blocks as schematics.
+Written by `signoff run` (its spec/table.md), copied unchanged from the CI run on a clean clone of commit 7ab61bc. Whole-core figures simulate the extracted power stage with the other blocks as schematics. That run took 20 min 16 s on eight cores and 121.6 CPU-minutes (120 min 22 s user, 1 min 16 s system), and gave SIGNOFF PASS for gamut_rail and SIGNOFF OPEN for power_stage, whose one row is held open until the other blocks are drawn.
 
 ## gamut_rail
 
@@ -17,14 +17,14 @@ Written by `signoff run` (its spec/table.md), copied unchanged from the CI run o
 | Vout1 ripple, peak to peak, at Vin 0.6, 0.8 and 1.0 V (transistors, extracted) | at most 50 | 10.83 | mV | ff_hot vin=0.6 | 7.37 | 10.83 | met on the schematic |
 | Digital-supply power with 2 MHz switching (transistors) | at most 10 | 8.1342 | uW | tt | 8.1342 | 8.1342 | met on the schematic |
 | Comparator trip point on Vout1 against 1.05 V, sigma of 40 fixed-seed mismatch samples (transistors) | at most 10 | 6.4874 | mV | tt, sigma of 40 samples | 6.4874 | 6.4874 | met on the schematic |
-| Model against transistors, average steady-state Vout1 at Vin 0.8 V (model) | at most 20 |  | mV |  |  |  | not measured |
+| Model against transistors, average steady-state Vout1 at Vin 0.8 V (model) | at most 20 | 4.4712 | mV | tt | 4.017 | 4.4712 | met on the schematic |
 | Efficiency at Vin 0.8 V, typical (transistors, extracted) | at least 65 | 75.34 | % | tt vin=0.8 | 75.34 | 75.34 | met on the schematic (stretch) |
-| Vin steps of 10 mV from 0.6 to 1.0 V where the calibrated outputs leave their windows (model) | at most 0 |  | steps |  |  |  | not measured (stretch) |
-| Self-checking cocotb bench of the calibration logic around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs still unknown after reset, Icarus reset test | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup and hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after detailed routing of the logic | at most 0 |  | violations |  |  |  | not measured |
+| Vin steps of 10 mV from 0.6 to 1.0 V where the calibrated outputs leave their windows (model) | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic (stretch) |
+| Self-checking cocotb bench of the calibration logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs still unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup and hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.7796 | ns | tt | 0.7796 | 0.7796 | met |
+| Worst setup and hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.2134 | ns | tt | 0.2134 | 0.2134 | met |
+| Violations left after detailed routing of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst on-resistance of any power-stage switch with its driver, over its node range | at most 3000 | 2188 | Ohm | ss_cold | 467.97 | 2188 | met on the schematic |
 | Comparator trip point on Vout1 against 1.05 V, no mismatch, at every corner, so that calibration can still see 'below' when slow and cold | at least -30, at most 30 | 4.8054 | mV | ff_hot | -0.15246 | 4.8054 | met on the schematic |
 | Worst period error of ph0 and the logic clock inside the core, every corner; a miscount moves a period by a whole 125 ns input clock | at most 5 | 0.08 | ns | tt | 0.015 | 0.08 | met on the schematic |
@@ -35,3 +35,14 @@ Written by `signoff run` (its spec/table.md), copied unchanged from the CI run o
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output power over PV-terminal plus digital-supply power at Vin 0.8 V, extracted power stage | at least 50 | 62.33 | % | ff_hot vin=0.8 | 62.33 | 78.34 | met on the schematic |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, in the same CI run. Every one was caught.
+
+| Fault | Slip | Row or check that fails | Figure in the fault's run |
+|---|---|---|---|
+| router_series_polarity | the phase router decodes every series link from mode instead of its complement | function_typical | window margin -30.8 mV at tt (139.6 mV clean) |
+| bootstrap_cap_size | the bootstrap cap of the tin and bin gates drawn 2 x 2 um instead of 7 x 7 um | switch_resistance | worst switch 34.8 kOhm at tt, 9.1 MOhm at ss_cold and 1.45 kOhm at ff_hot (0.98, 2.19 and 0.47 kOhm clean); the model's fast-switching impedance of Vout1 in Normal 18.0 kOhm, 294 kOhm and 1.39 kOhm (1.20, 1.61 and 0.90 kOhm clean), from the same bench |
+| logic_run_length | a run of seven above decisions completes the hunt | logic_bench | 135 failures of 152 cases |
+| layout_missing_via (power_stage) | a via from each top plate to its track left out of the drawing | lvs | four top plates unconnected in the layout |

@@ -141,8 +141,10 @@ The difference is 0.03 mV against the row's 3.5 mV margin.
 
 ## Cost of a CI run
 
-The whole of `.ci/run` on a clean clone of commit 12c1895, with an empty HOME and nothing else running on the
-eight-core machine, took 20 min 20 s and 125.5 CPU-minutes (124 min 25 s user, 1 min 8 s system). The same run of
-commit df7bc44, which differed only in a 0.7 us instead of 0.575 us non-overlap run, took 159.7 CPU-minutes while a
-startup sweep and the light rise ran beside it, twelve simulations on eight cores. The earlier CI run of 893b8df,
-before the changes above, took 214 CPU-minutes.
+The whole of `.ci/run` on a clean clone of commit 7ab61bc, with an empty HOME and nothing else running on the
+eight-core machine, took 20 min 16 s and 121.6 CPU-minutes (120 min 22 s user, 1 min 16 s system). It holds the
+model bench at three corners, the logic bench, the flow and three planted faults. The first CI run with the model
+bench (commit ff13ee1) took 154.6 CPU-minutes, before the model read its switch curves at reltol 1e-3 and the
+supply at two clocks and before the steady bench's first-decision runs. A run of 12faa5d, with a shorter function
+window as well, took 114.1 CPU-minutes but let the router fault through (`doc/failures.md`). Earlier, commit 12c1895
+took 125.5 CPU-minutes without the model, logic and flow benches, and 893b8df took 214.
