@@ -27,7 +27,7 @@ Every figure below names the run that made it and whether it comes from the mode
 
 | Condition | Range |
 |---|---|
-| Vin | 0.6 to 1.0 V, from a stack that can supply the draw (about 25 uA at Vin 0.6 V in High) |
+| Vin | 0.6 to 1.0 V, from a stack that can supply the draw (about 26 uA at Vin 0.6 V in High) |
 | vdd | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
 | Loads | 10 uA on Vout1 and 5 uA on Vout2 |
