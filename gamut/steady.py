@@ -127,7 +127,8 @@ def main():
         return rule.holds(decisions)
 
     picked, runs = rule.probed_walk(held, expected(vin))
-    values = results[picked]
+    # High 2 MHz is picked when it fails, and then only its first decision may have been run
+    values = results.get(picked, {})
     if "vout1_avg_v" not in values:
         values = simulate(picked, measured=True)
     print(f"* picked {picked.name} after running {', '.join(setting.name for setting in runs)}")
