@@ -12,11 +12,11 @@ include cosim/cosim.mk
 all: cosim
 
 # whole core at typical, figures printed
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # unit tests, then every configuration in signoff/, whole
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
@@ -24,14 +24,14 @@ gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid --summary doc/gmid_tables.md
 
 # logic's pick against the steady bench's pick, Vin 0.6, 0.8 and 1.0 V at tt, ss_cold and ff_hot
-picks: cosim
+picks: cosim layout
 	$(PYTHON) tools/compare_picks.py --out doc/calibration_picks.md
 
 # records outside CI: each block's shortest bench at the crossings of the ranges, and the light rise
 JOBS ?= 4
 comma := ,
 CROSSINGS := ss_hot,ff_cold_low,ff_hot_low,ss_passives_fast,ff_passives_slow
-crossings: cosim
+crossings: cosim layout
 	$(SIGNOFF) sim tools/records.toml clock --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/clock
 	$(SIGNOFF) sim tools/records.toml comparator --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/comparator
 	$(SIGNOFF) sim tools/records.toml switch --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/switch
@@ -40,7 +40,7 @@ crossings: cosim
 
 # the model's parameters at each corner, from its own block benches, for the logic bench
 MODEL_CORNERS := tt ss_cold ff_hot
-model-corners:
+model-corners: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 3 --out build/model_corners
 	for corner in $(MODEL_CORNERS); do cp build/model_corners/spec/model/$$corner/parameters.toml model/corners/$$corner.toml; done
 
@@ -51,7 +51,7 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py
 
-light-rise: cosim
+light-rise: cosim layout
 	$(SIGNOFF) sim tools/records.toml light_rise --corner tt --at vin=0.65 --out build/light_rise
 
 clean:

@@ -34,7 +34,9 @@ vvout2 vout2 0 {vin}
 
 xclock clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd_clock 0 ph3 ph2 ph1 ph0
 + clk_logic strobe clock_generator
-xdriver ph3 ph2 ph1 ph0 mode enable bootstrap vdd_driver 0
+* The bootstraps follow their plates; one held node stands for all eight, so that their draw shows apart.
+xdriver ph3 ph2 ph1 ph0 mode enable bootstrap bootstrap bootstrap bootstrap
++ bootstrap bootstrap bootstrap bootstrap vdd_driver 0
 + g_tin_0 gb_tin_0 g_tin_1 gb_tin_1 g_tin_2 gb_tin_2 g_tin_3 gb_tin_3 g_ser_0 gb_ser_0 g_ser_1
 + gb_ser_1 g_ser_2 gb_ser_2 g_ser_3 gb_ser_3 g_bin_0 gb_bin_0 g_bin_1 gb_bin_1 g_bin_2 gb_bin_2
 + g_bin_3 gb_bin_3 g_tout1_0 gb_tout1_0 g_tout1_1 gb_tout1_1 g_tout1_2 gb_tout1_2 g_tout1_3

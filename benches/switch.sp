@@ -36,7 +36,7 @@ vb1 b1 bottom dc 0
 vb2 b2 bottom dc 0
 vb3 b3 bottom dc 0
 
-xdriver ph3 ph2 ph1 ph0 mode enable vin vdd_core 0
+xdriver ph3 ph2 ph1 ph0 mode enable t0 t1 t2 t3 b0 b1 b2 b3 vdd_core 0
 + g_tin_0 gb_tin_0 g_tin_1 gb_tin_1 g_tin_2 gb_tin_2 g_tin_3 gb_tin_3
 + g_ser_0 gb_ser_0 g_ser_1 gb_ser_1 g_ser_2 gb_ser_2 g_ser_3 gb_ser_3
 + g_bin_0 gb_bin_0 g_bin_1 gb_bin_1 g_bin_2 gb_bin_2 g_bin_3 gb_bin_3

@@ -156,3 +156,58 @@ test or run that covers it now. A second reading of the plan added the case at t
      - The override is gated by rst_n, so the outputs show the reset setting during reset whatever the force
        pins do. force_en must still be driven once enable is high, and the datasheet says so.
      - ``logic_reset`` (the Icarus reset test, every input held at 0, 1 and X).
+   * - 21
+     - Start-up from discharged outputs at Vin 1.0 V, ff_hot: the tin and bin bootstraps hold their gates at
+       vin + 0.85 vdd while the inrush holds the plate far below vin, 2.30 V gate to plate on bin 3. A capacitor
+       in role 1 is charged backwards while Vout1 is still below Vin, and in role 2 its grounded bottom plate puts
+       its top plate below ground.
+     - serious
+     - Each bootstrap follows its own plate instead of vin. tin closes about 1 ns after its phase's bgnd and ser,
+       and tout2 about 1 ns after bgnd. While enable is low every tin and tout1 closes, so Vout1 starts from Vin.
+       bgnd is 10 um. Met at tt (1.943 V) and ss_cold (1.746 V), missed at ff_hot (2.128 V), where the gates sit at
+       the limit and the bottom plates dip below ground in every cycle. The row is on the pending list.
+     - The project's row ``oxide_stress`` (restart 0, every corner), and the planted fault
+       ``bootstrap_wrong_plate``.
+   * - 22
+     - Re-enable after a High pick at Vin 0.65 V, ff_hot: every capacitor holds about Vin and the ring restarts
+       in a Normal phase whose series pair sees twice Vin across Vin, so a bottom plate is driven to -0.18 V and the
+       off ser and bin PMOS see 2.16 V.
+     - serious
+     - While enable is low every ser closes, once the phase switches have opened, so each pair of capacitors
+       empties around its own loop. bgnd stays open, because a loop grounded through it pulled a bottom plate to
+       -0.25 V. The datasheet asks for at least 1 us of enable low. Met at tt (1.890 V) and ss_cold (1.724 V),
+       missed at ff_hot (2.060 V).
+     - ``oxide_stress`` (restart 1, every corner).
+   * - 23
+     - Normal had no upper Vin limit in the datasheet, but its top plates pass vdd at 1.62 V near Vin 1.08 V and
+       Vout1 reaches 1.60 V near 1.09 V.
+     - minor
+     - The datasheet gives Vin 1.08 V as the limit for Normal.
+     - The datasheet's operating range (hand estimate, not simulated).
+   * - 24
+     - The stage's layout script and block document gave the wrong reason for the bottom plate facing the
+       substrate. t_i and b_i move together, because the capacitor's voltage hardly changes within a phase, so the
+       plate's 0.7 pF costs the same on either plate.
+     - minor
+     - The reason is corrected in both. The choice stays.
+     - Reading only.
+   * - 25
+     - The stage's vdd and vss were labelled only at the top of its spine, so the lower quadrants reached them
+       through about 330 um of narrow metal3 (16 to 32 Ohm), which capacitance-only extraction hides.
+     - minor
+     - Both supplies are labelled and strapped at both ends of the spine, and the spine's metal was widened
+       (estimated 8.9 Ohm on vdd and 3.2 Ohm on vss from end to end, from sheet resistance).
+     - ``drc``, ``lvs`` and ``pex`` of ``signoff/power_stage.toml``.
+   * - 26
+     - The flow took the minimum input delay on above from a 10 mV decision at ff_hot (2.0 ns), not from the
+       fastest decision the comparator can make, and the hold slack was 0.21 ns.
+     - minor
+     - FLOW_FIX
+     - ``flow_slack_fast``, and the comparator's fastest decision in ``tools/records.toml``.
+   * - 27
+     - On a fresh clone ``make sim``, the README's first command, failed, because the stage's layout was built
+       only by ``.ci/run``.
+     - minor
+     - ``make sim`` and ``make test`` build the layout and the co-simulation library themselves, and ``.ci/run``
+       calls ``make test`` alone.
+     - CI on a clean clone.

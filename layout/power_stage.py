@@ -328,8 +328,8 @@ class Quadrant:
                 box(self.cell, "via3", x0 + x, y0 + y, x0 + x + 0.2, y0 + y + 0.2)
 
     def draw_array(self):
-        # The bottom plate b_i is the metal3 sheet (c1) and faces the substrate, which is the right way
-        # round: b_i only moves between vss and vin, while t_i rises to vin plus the capacitor's voltage.
+        # The bottom plate b_i (metal3, c1) faces the substrate. Either plate would cost the same there, because
+        # t_i and b_i move together while the capacitor's voltage hardly changes within a phase.
         # Units are drawn flat in the quadrant because Magic forms the MIM from metal3 and capm of one cell.
         pitch_x, pitch_y = self.unit_w + CAP_GAP, self.unit_l + CAP_GAP
         self.array_w = snap(self.columns * pitch_x - CAP_GAP)
@@ -479,8 +479,8 @@ class Quadrant:
 
 # the stage
 
-SPINE = [("vss", 0.0), ("vdd", 1.0), ("vin", 2.0), ("vout1", 3.0), ("vout2", 4.0)]
-SPINE_WIDTH = 0.5
+SPINE = [("vss", 0.0, 0.5), ("vdd", 1.0, 0.9), ("vin", 2.0, 0.5), ("vout1", 3.0, 0.5), ("vout2", 4.0, 0.5)]
+STRAP_EDGE = 8.0         # supply straps stay clear of the first tap at 8.5 um
 
 # Quadrants by capacitor: capacitor 0 top left, its series partner 2 top right, 3 below 0 and 1 below 2, so
 # each series link (b_i to t_(i+2)) stays within one half and the two halves are mirror images.
@@ -558,14 +558,47 @@ def build(stage):
             box(top, "via2", -0.1, sign_y * y[level] - 0.1, 0.1, sign_y * y[level] + 0.1)
 
     # spine: shared nets from the upper tracks to the lower ones, in mirrored pairs
-    for net, offset in SPINE:
+    for net, offset, width in SPINE:
         for sign_x in ((1,) if offset == 0 else (1, -1)):
             x = sign_x * offset
-            box(top, "met3", x - SPINE_WIDTH / 2, -y[net] - half, x + SPINE_WIDTH / 2, y[net] + half)
-            for sign_y in (1, -1):
-                box(top, "via2", x - 0.1, sign_y * y[net] - 0.1, x + 0.1, sign_y * y[net] + 0.1)
-        label(top, net, "met3", (-SPINE_WIDTH / 2 + offset, y[net] - half, SPINE_WIDTH / 2 + offset, y[net] + half),
-              False, False)
+            box(top, "met3", x - width / 2, -y[net] - half, x + width / 2, y[net] + half)
+            if net != "vdd":    # the vdd straps hold its via rows
+                for sign_y in (1, -1):
+                    box(top, "via2", x - 0.1, sign_y * y[net] - 0.1, x + 0.1, sign_y * y[net] + 0.1)
+        if net not in ("vdd", "vss"):
+            label(top, net, "met3", (offset - width / 2, y[net] - half, offset + width / 2, y[net] + half),
+                  False, False)
+
+    # Supply straps at both ends of the spine. The extraction holds no wire resistance, so a quadrant fed through
+    # the length of the spine (about 9 Ohm on vdd and 3 Ohm on vss) would pass every check unnoticed.
+    edge = {net: offset + width / 2 for net, offset, width in SPINE}
+    vss_inner = edge["vdd"] + 0.4    # metal3 wider than 3 um needs 0.4 um (m3.3cd)
+    low, high = y["vss"] - half, quadrant.edge_y
+    for mirror_y in (False, True):
+        sign_y = -1 if mirror_y else 1
+
+        # vdd on metal3, over its track and joining both vdd lines
+        box(top, "met3", -edge["vdd"], sign_y * (y["vdd"] - half), edge["vdd"], sign_y * high)
+        via2_row(top, -edge["vdd"] + 0.1, edge["vdd"] - 0.1, sign_y * y["vdd"])
+        label(top, "vdd", "met3", (-edge["vdd"], y["vdd"] + half, edge["vdd"], high), False, mirror_y)
+
+        # vss on metal3 over its track either side, and metal4 above
+        for mirror_x in (False, True):
+            sign_x = -1 if mirror_x else 1
+            left, right = sorted((sign_x * vss_inner, sign_x * STRAP_EDGE))
+            for layer in ("met3", "met4"):
+                box(top, layer, left, sign_y * low, right, sign_y * high)
+            via2_row(top, left + 0.1, right - 0.1, sign_y * y["vss"])
+            for y_via in centred(fit(high - y["vdd"] - half, 0.2, 0.4, 0.2), 0.4, 0.2, y["vdd"] + half, high):
+                via3_row(top, left + 0.1, right - 0.1, sign_y * (y_via + 0.1))
+            label(top, "vss", "met4", (vss_inner, y["vdd"] + half, STRAP_EDGE, high), mirror_x, mirror_y)
+
+    # Metal4 over the spine joins the vss straps, and stops at the vin lines. Taken out to the vout2 lines, it
+    # added 1.7 fF to each top plate.
+    box(top, "met4", -edge["vin"], -(y["vss"] + half), edge["vin"], y["vss"] + half)
+    for y_via in centred(fit(2 * quadrant.array_top, 0.2, 0.4, 0.1), 0.4, 0.2, -quadrant.array_top,
+                         quadrant.array_top):
+        box(top, "via3", -0.1, y_via, 0.1, y_via + 0.2)
 
     labelled = {text.text for text in top.labels}
     if labelled != set(stage.ports):

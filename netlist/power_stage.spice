@@ -88,9 +88,9 @@ xn_tout2_3 t3 g_tout2_3 vout2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74
 xp_tout2_3 t3 gb_tout2_3 vout2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bgnd
-xn_bgnd_0 b0 g_bgnd_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ b_i to ground, node at 0 V, 400 Ohm
-xn_bgnd_1 b1 g_bgnd_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_bgnd_2 b2 g_bgnd_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_bgnd_3 b3 g_bgnd_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_bgnd_0 b0 g_bgnd_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 10 um: its drop sets how far the bottom plate dips below ground while the capacitor feeds vout2
+xn_bgnd_1 b1 g_bgnd_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xn_bgnd_2 b2 g_bgnd_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xn_bgnd_3 b3 g_bgnd_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 .ends power_stage

@@ -14,7 +14,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | vdd | supply | 1.62 to 1.98 V | digital supply of the clock generator, driver, comparator and logic |
 | vss | supply | 0 V | ground |
 | clk_in | in | vdd CMOS, 8 MHz | input clock |
-| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring |
+| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring, empties the flying capacitors and holds Vout1 at Vin. Hold it low for at least 1 us, after power-up too |
 | vref | in | 0.6 V through at most 10 kOhm | comparator reference, 5.5 pF filter on chip |
 | force_en | in | vdd CMOS, must be driven | high selects force_mode and force_freq once enable is high |
 | force_mode | in | vdd CMOS | forced mode, 0 Normal, 1 High |
@@ -32,6 +32,8 @@ Every figure below names the run that made it and whether it comes from the mode
 | Temperature | 0 to 70 C |
 | Loads | 10 uA on Vout1 and 5 uA on Vout2 |
 | High mode | Vin up to 0.8 V only |
+| Normal mode | Vin up to 1.08 V |
+| enable low | at least 1 us before each rise, after power-up too |
 
 ## How it works
 
@@ -147,10 +149,24 @@ startup_time holds it to 50 us at Vin 0.8 V only. At 0.6 V the logic must first 
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator is biased in a state that stands for its integration phase and `.noise` is integrated over the equivalent bandwidth of that window (`doc/blocks/comparator_noise.md`). The kit's res_xhigh_po makes almost no noise in ngspice, so the divider's share is 4kTR of its measured resistance.
 
+## Device stress at enable
+
+The stress bench (`benches/stress.sp`) runs the first 3 us after enable rises from a 1 us low time, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the final circuit, schematic driver around the extracted stage):
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| from discharged outputs, Vin 1.0 V | 1.943 V | 1.746 V | 2.128 V |
+| after a High pick, Vin 0.65 V | 1.890 V | 1.724 V | 2.060 V |
+| lowest bottom plate, either case | -0.136 V | -0.126 V | -0.138 V |
+
+The row is met at tt and ss_cold and missed at ff_hot. There every gate driven to vdd sits at 1.98 V, the limit itself, and the bottom plates dip below ground: 0.14 V on the first dump into a discharged Vout2, and about 26 mV in every cycle after that. The dip in every cycle did not shrink when bgnd went from 6 to 10 um, so it is not bgnd's IR drop alone, and its cause was not traced. `doc/failures.md` records the five attempts.
+
 ## Operating limits
 
 - High mode is for Vin up to 0.8 V. Above that the top plates reach 2 Vin, which is beyond vdd at its lowest. The force pins can still select it, so do not force High above Vin 0.8 V.
 - Calibration runs once after each rising edge of enable. A chip that picked High at low light keeps High when the light rises: in the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage) a chip calibrated at Vin 0.64 V kept High at Vin 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again when Vin passes 0.8 V.
+- Normal mode is for Vin up to 1.08 V. There the top plates pass vdd at its lowest (1.62 V), and Vout1 reaches the top of its window (1.60 V) near Vin 1.09 V. Both figures are hand estimates from the model's drops at typical, made in the design review, and were not simulated.
+- Enable must stay low for at least 1 us before it rises, also after power-up. While enable is low the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 to Vin. The next start then finds no capacitor charged above Vin and no Vout1 below it, and the first phases cannot drive a plate far below ground. A shorter low time leaves the capacitors partly charged. Vout2 is left to its load while enable is low.
 - force_en must be driven. During reset the outputs show the reset setting whatever the force pins do, but once enable is high a floating force_en leaves mode and freq undefined.
 
 ## Layout

@@ -273,3 +273,43 @@ hardly moved (window margin 139.30 against 139.59 mV), but in CI the planted rou
 link open in Normal, was no longer caught. The rails start precharged and only drift away from their windows once no
 charge reaches them, and 4 us was not long enough for them to leave. Fix: the bench went back to 8 to 12 us, so
 that a dead charge path shows.
+
+## Oxide stress at enable: bootstrapped gates against a plate held down by inrush
+
+A review of the netlists found that enabling the converter overstressed the power stage, and the stress bench
+(`benches/stress.sp`, a 2 ns largest step) confirmed it on the design before this change: 2.30 V gate to plate on
+bin 3 at ff_hot from discharged outputs at Vin 1.0 V, 2.09 V at tt, and 2.12 V on the off ser and bin PMOS after a
+High pick at Vin 0.65 V at ff_hot, with bottom plates down to -0.24 V. Three causes stood out. The tin and bin
+bootstraps held their gates at vin + 0.85 vdd while an inrush held the plate far below vin. A series pair that
+closed across Vin with more than Vin stored drove a bottom plate below ground. And while Vout1 was still below Vin,
+a capacitor in role 1 was charged backwards, so in role 2 its grounded bottom plate put its top plate below
+ground.
+
+Each attempt was run through the stress bench at tt, ss_cold and ff_hot in both cases (enable rose 0.3 us into the
+start-up case before attempt 2, and after the 1 us minimum low time from then on). The figures are the worst
+gate-to-terminal voltage, start-up / restart, on the schematic driver around the extracted stage.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| before | | 2.086 / not run | not run | 2.302 / 2.125 |
+| 1 | bootstraps referenced to their own plate; tin closes about 1 ns after its phase's bgnd and ser; ser closes while enable is low, so that each pair of capacitors empties around its own loop | 2.080 / void | 1.922 / 1.904 | 2.238 / not run |
+| 2 | while enable is low, after the capacitors have emptied, every tin and tout1 closes, which brings Vout1 to Vin before the first phase | 2.074 / 1.865 | 1.872 / 1.714 | 2.254 / 2.039 |
+| 3 | bgnd widened from 2 to 6 um, to cut the IR drop that pulls a grounded bottom plate down while its capacitor feeds Vout2 | 2.030 / 1.874 | 1.875 / 1.713 | 2.184 / 2.040 |
+| 4 | tout2 closes about 1 ns after its phase starts, once bgnd, which opens for the dead time between roles 2 and 3, is on again | 1.986 / not run | not run | 2.168 / not run |
+| 5 | bgnd widened to 10 um | 1.943 / 1.890 | 1.746 / 1.724 | 2.128 / 2.060 |
+
+The first attempt also emptied the capacitors through bgnd. That grounded each series loop, and the discharge
+current through bgnd pulled bottom plates to -0.25 V at the fall of enable, so bgnd was taken out of the emptying.
+Starting the restart case with enable high let the clock generator's operating point come up with every phase high,
+which shorted the rails at t = 0 (the void run of attempt 1 at tt; the restart figures of attempt 1 come from that
+form of the bench). The case now starts with enable low, as after any fall, and the ring leaves reset only after
+enable rises.
+
+What remains is bottom plates below ground. In role 3 the capacitor feeds Vout2 with its bottom plate grounded
+through bgnd, and the first dump into a discharged Vout2 pulled b_i to -0.19 V before bgnd went to 10 um and to
+-0.14 V after. Later cycles dip about 26 mV at 6 um and still 26 mV at 10 um, so that dip is not bgnd's IR drop, and
+its cause was not traced.
+At ff_hot every gate that is off or on at vdd sits at 1.98 V, the limit itself, so any dip below ground exceeds it
+there, and the row stays open at that corner. At ff_hot the worst device after attempt 5 is the tin bootstrap as it
+releases at the rise of enable, with its gate 2.13 V over its base for a few hundred picoseconds, which was not
+chased further.

@@ -39,13 +39,37 @@ reaches its track through a metal3 tongue and via2. Both tongues sit just outsid
 about 36 um long.
 
 The shared nets cross between the top and bottom rows on a metal3 spine in the 13 um channel between the left and
-right arrays. vss runs on the axis, and vdd, vin, vout1 and vout2 each have one line on either side of it.
+right arrays. vss runs on the axis, and vdd, vin, vout1 and vout2 each have one line on either side of it. The vdd
+lines are 0.9 um wide and the others 0.5 um.
+
+The supplies enter at both ends of the spine, and every quadrant takes vdd and vss next to its own row. At each end
+a metal3 strap 2.9 um wide joins the two vdd lines and lands on the vdd track with six via2 cuts. It is kept clear
+of metal4 to leave it open to a connection from above. On either side of it, a metal3 strap 6.15 um wide lands on
+the vss track with 14 via2 cuts and carries a metal4 plate of the same size, joined to it by 210 via3 cuts. A
+metal4 strip 4.5 um wide over the vss, vdd and vin lines joins the vss straps of the two ends, with a row of via3
+down to the vss line along the channel. The straps stay inside the outline. The resistances below are estimates
+from sheet resistance (0.125 Ohm/sq on metal2, 0.047 Ohm/sq on metal3 and metal4, 3.41 Ohm per via2 or via3 cut),
+not an extraction, because the extraction holds capacitance only.
+
+| Path | vdd (Ohm) | vss (Ohm) |
+|---|---|---|
+| supply track to its pin, through one strap | 0.6 | 0.3 |
+| one end of the spine to the other | 8.9 | 3.2 |
+
+With the supplies labelled only at the top, the lower quadrants drew them through the whole spine, 16 Ohm on the
+two 0.5 um vdd lines and 32 Ohm on the single vss line. The metal4 strip stops at the vin lines, because taken out
+to the vout2 lines it added 1.7 fF to each top plate.
 
 | Port | Where | Layer |
 |---|---|---|
-| vin, vout1, vout2, vdd, vss | spine, where it meets its track in the top rows | metal3 |
+| vin, vout1, vout2 | spine, where it meets its track in the top rows | metal3 |
+| vdd | strap across the spine at the top and bottom ends | metal3 |
+| vss | straps on either side of the vdd strap, at both ends | metal4 |
 | t0 to t3, b0 to b3 | outer end of the plate track in the capacitor's own row | metal2 |
 | g_<switch>_<i>, gb_<switch>_<i> | end of a 0.3 um gate line at the top or bottom edge | metal1 |
+
+Magic's extraction warns that the two vdd labels and the four vss labels are shorted. That is intended, as every
+piece of a supply is joined inside the cell.
 
 The gate inputs of capacitors 0 and 2 come in at the top edge and those of 3 and 1 at the bottom edge, between 9
 and 34 um from the axis and at least 1.6 um apart. A gate line is 2 to 4 um long, and each gate net extracts at
@@ -66,11 +90,9 @@ against 4.8 fF for t0 and t3. The bottom half is the mirror image of the top hal
 
 ## Bottom plate
 
-The bottom plate b_i is the MIM's metal3 (c1), and it faces the substrate. That is the right way round. In the
-netlist b_i connects only to vin (bin), vss (bgnd) and, through ser_i, to t_(i+2), which sits near vin/2 while the
-two capacitors charge in series. So b_i stays between vss and vin. The top plate t_i is stacked on the capacitor's
-voltage when it feeds vout1 and reaches about 1.5 V. Metal3 to substrate costs about 12.4 aF/um2, so the larger
-parasitic goes on the node with the smaller swing.
+The bottom plate b_i is the MIM's metal3 (c1), and it faces the substrate with about 0.7 pF (12.4 aF/um2). Either
+plate would cost the same there. The capacitor's voltage hardly changes within a phase, so t_i and b_i move
+together, and the 0.7 pF takes the same energy on whichever plate carries it.
 
 The metal3 plate reaches 1.5 um beyond the capm edges, where 0.14 um would do. With 0.2 um, Magic 8.3.629 crashed
 (signal 11) in about one DRC run in four, inside its capm.11 check (capm to unrelated metal3, 1.34 um). In gdb the
@@ -85,14 +107,16 @@ These figures come from `signoff extract signoff/power_stage.toml power_stage` (
 
 | Capacitor | Bottom plate to vss (fF) | Top plate to vss (fF) | Top plate to vout1, vout2, vdd, vin (fF) | t_i to b_i besides the MIM (pF) |
 |---|---|---|---|---|
-| 0 | 696.7 | 38.0 | 8.1, 4.5, 3.2, 2.9 | 4.46 |
-| 1 | 696.7 | 38.0 | 8.1, 4.5, 3.2, 2.9 | 4.46 |
-| 2 | 696.7 | 38.0 | 8.1, 4.5, 3.2, 2.9 | 4.46 |
-| 3 | 696.7 | 38.0 | 8.1, 4.5, 3.2, 2.9 | 4.46 |
+| 0 | 697.3 | 38.3 | 8.1, 4.5, 3.2, 2.8 | 4.46 |
+| 1 | 697.3 | 38.3 | 8.1, 4.5, 3.2, 2.8 | 4.46 |
+| 2 | 697.3 | 38.3 | 8.1, 4.5, 3.2, 2.8 | 4.46 |
+| 3 | 697.3 | 38.3 | 8.1, 4.5, 3.2, 2.8 | 4.46 |
 
 The four capacitors agree to 0.01 fF. The bottom-plate figure is close to the 0.70 pF per capacitor of the
 estimated wire loads. The largest coupling between two capacitors is 18 fF, between the bottom plates that face
-each other across the horizontal axis (b0 and b3, b1 and b2).
+each other across the horizontal axis (b0 and b3, b1 and b2). The supply straps added 0.55 fF to each bottom plate
+and 0.26 fF to each top plate, and raised the stage's wiring from 21,358 to 21,521 fF, mostly between supplies
+(vdd to vss from 97 to 191 fF).
 
 The 4.46 pF between t_i and b_i is Magic's metal4 to metal3 overlap rule (84 aF/um2) applied under the capm
 plates. In silicon the capm plate lies between them and shields metal3 from metal4, so the extracted netlist reads
@@ -107,6 +131,9 @@ each flying capacitor about 4% high. The kit's own MIM generator covers capm wit
 | `signoff extract signoff/power_stage.toml power_stage` | `wrote build/extracted/power_stage.spice` |
 | `signoff run signoff/power_stage.toml --only faults` | layout_missing_via caught by lvs: t0 to t3 each lack their MIM top plates |
 | `signoff run signoff/power_stage.toml` | lock, drc, lvs, pex and faults pass. spec fails stage_efficiency because switch_driver, clock_generator, comparator and sense_divider have no layout yet, so the row is met only with the stage extracted and the rest as schematics. SIGNOFF FAIL |
+
+After the supply straps were added, every command above was run again except the whole run. Its efficiency
+figures below are from the stage before the straps.
 
 The 264 devices are the 44 switches, with their fingers merged, and the 220 MIM units. The KLayout deck (with
 front-end, back-end and off-grid rules, one thread) and Magic's full rules were also run on the GDS by hand, with
