@@ -202,7 +202,9 @@ test or run that covers it now. A second reading of the plan added the case at t
      - The flow took the minimum input delay on above from a 10 mV decision at ff_hot (2.0 ns), not from the
        fastest decision the comparator can make, and the hold slack was 0.21 ns.
      - minor
-     - FLOW_FIX
+     - The minimum is 1.2 ns, under the fastest decision measured: 1.335 ns from clk_logic to above, above
+       falling with inp 500 mV under inn, ff, 1.98 V, 0 C (schematic). The flow's worst hold slack stays 0.213 ns
+       on another path, and the above path's hold slack is 1.26 ns at the fast corner.
      - ``flow_slack_fast``, and the comparator's fastest decision in ``tools/records.toml``.
    * - 27
      - On a fresh clone ``make sim``, the README's first command, failed, because the stage's layout was built

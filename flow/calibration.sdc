@@ -10,11 +10,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Comparator decision
-# The comparator is strobed from the same clk edge that samples above, so above moves only after
-# the comparator's own decision delay (2.2 ns at ff_hot, 4.6 ns at tt, 37.8 ns at ss_cold, schematic,
-# 10 mV overdrive). The strobe's two gates in the clock generator add to that and are left out.
-# The minimum stays under the fastest decision, and the maximum leaves margin over the slowest.
-set_input_delay -clock clk -min 2.0 [get_ports above]
+# The comparator is strobed from the same clk edge that samples above, through the clock generator's
+# strobe gate, so above moves only after that gate and the comparator's decision. The fastest case
+# is 1.335 ns from clk to above (ff, 1.98 V, 0 C, inp 500 mV under inn, above falling, schematic),
+# from signoff sim tools/records.toml comparator_fast --corner ff_cold. The strobe gate is 52 ps of
+# it. The minimum keeps 0.13 ns under that case, and the maximum leaves margin over the slowest
+# decision (37.8 ns at ss_cold, 10 mV overdrive).
+set_input_delay -clock clk -min 1.2 [get_ports above]
 set_input_delay -clock clk -max 100.0 [get_ports above]
 
 # Asynchronous reset

@@ -44,6 +44,10 @@ Every crossing is within 6 mV of 1.05 V, against the 30 mV of comparator_trip. T
 the ramp, 1 mV on Vout1. The fast corners sit about 5 mV high, and that is the circuit, because it does not move
 with the step.
 
+The corner ff_cold (ff, 1.98 V, 0 C, resistors and capacitors low) is not one of the crossings, and only the
+comparator_fast bench was run there. Its fastest decision, 1.335 ns from the logic clock to above, sets the minimum
+input delay of above (Calibration logic flow, Constraints).
+
 ## Switches and non-overlap
 
 The switch bench (with its driver and the extracted stage) and the non-overlap bench (nominal devices, no mismatch)

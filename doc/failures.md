@@ -313,3 +313,11 @@ At ff_hot every gate that is off or on at vdd sits at 1.98 V, the limit itself, 
 there, and the row stays open at that corner. At ff_hot the worst device after attempt 5 is the tin bootstrap as it
 releases at the rise of enable, with its gate 2.13 V over its base for a few hundred picoseconds, which was not
 chased further.
+
+## Fastest-decision bench read a refilled clear timer
+
+The first form of the comparator's fastest-decision bench measured from the second strobe. Its operating point left
+the 40-device clear-timer stack charged, and after the first strobe emptied the timer, that stored charge refilled it
+within 250 ns at ff, 0 C. The clear then held above low into the first measured decision. Fix: the bench runs two
+unmeasured strobes and measures edges 2 to 5. No figure moved by more than 1 ps, so this was the bench's start-up,
+not the circuit.

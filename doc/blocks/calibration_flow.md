@@ -26,7 +26,9 @@ A whole run takes about 1 min of wall time and 74 s of CPU time.
 
 clk is the 2 MHz logic clock from the clock generator, so the period is 500 ns. Clock uncertainty is 0.2 ns for setup and 0.05 ns for hold. Every input is driven by a sky130_fd_sc_hd__buf_1 and every output carries 10 fF, about a kit buffer and its wire.
 
-The comparator is strobed by clk gated by sense_enable, and the logic samples above on the same rising edge. So above only moves after that edge, by the comparator's own decision delay, and each sample is the decision of the previous edge. The hold margin of the above path is exactly that delay. The comparator bench (`benches/comparator.sp`, schematic, 10 mV overdrive) gave 2.2 ns at ff_hot, 4.6 ns at tt and 37.8 ns at ss_cold. The SDC therefore sets the minimum input delay of above to 2.0 ns, under the fastest decision, and the maximum to 100 ns, well over the slowest decision and well inside the period. The two gates by which the strobe lags clk in the clock generator only add hold margin and are left out.
+The comparator is strobed by clk gated by sense_enable, and the logic samples above on the same rising edge. So above only moves after that edge, by the delay of the strobe gate and the comparator's decision, and each sample is the decision of the previous edge. The hold margin of the above path is exactly that delay. The comparator bench (`benches/comparator.sp`, schematic, 10 mV overdrive) gave 2.2 ns at ff_hot, 4.6 ns at tt and 37.8 ns at ss_cold, and the SDC sets the maximum input delay of above to 100 ns, well over the slowest decision and well inside the period.
+
+The minimum input delay of above is 1.2 ns. It stays 0.13 ns under the fastest decision we measured, 1.335 ns from the rising edge of clk to above falling with inp 500 mV under inn, at ff, 1.98 V and 0 C (`signoff sim tools/records.toml comparator_fast --corner ff_cold`, schematics of the comparator and the clock generator, 20 ps largest step). That figure counts the 52 ps of the strobe gate, because the strobe is made from the same clk_logic net that clocks the logic.
 
 rst_n comes from the enable pin and has no timing relation to clk. It gets a 20 ns bound (set_max_delay with -ignore_clock_latency) so that its net stays short, and its removal checks are dropped. rst_n also gates the test override, so it reaches mode and freq through gates. Those outputs change only with enable, which also holds the clock generator's ring in reset, so that path is false. The force pins are static test pins. They are timed as if they moved on clk, which is stricter than they need.
 
