@@ -79,7 +79,7 @@ set plain_off = 0
 set plain_on = 100
 set logic = 0
 set cells = ( tin_0 tin_1 tin_2 tin_3 bin_0 bin_1 bin_2 bin_3 )
-set inputs = ( tin_on0 tin_on1 tin_on2 tin_on3 pe1 pe2 pe3 pe0 )
+set inputs = ( tin_late0 tin_late1 tin_late2 tin_late3 pe1 pe2 pe3 pe0 )
 set plain = ( gb_tin_0 gb_tin_1 gb_tin_2 gb_tin_3 gb_bin_0 gb_bin_1 gb_bin_2 gb_bin_3
 + g_ser_0 g_ser_1 g_ser_2 g_ser_3 gb_ser_0 gb_ser_1 gb_ser_2 gb_ser_3
 + g_tout1_0 g_tout1_1 g_tout1_2 g_tout1_3 gb_tout1_0 gb_tout1_1 gb_tout1_2 gb_tout1_3

@@ -28,13 +28,20 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends drv_nand3
 
-* slow inverter for turn-on delays
+.subckt drv_nor2 a b y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends drv_nor2
+
+* slow inverter for the enable-low delays
 .subckt drv_inv_slow a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends drv_inv_slow
 
-* y follows a, rising late and falling at once
+* y follows a, rising about 1 ns late and falling at once
 .subckt drv_rise_delay a y vdd vss
 xslow1 a late_b vdd vss drv_inv_slow
 xslow2 late_b late vdd vss drv_inv_slow
@@ -109,12 +116,15 @@ xprecharge empty precharge vdd vss drv_rise_delay
 xprecharge_b precharge precharge_b vdd vss drv_inv
 
 * capacitor 0: roles 0, 1, 2, 3 fall in phases 0, 1, 2, 3
-* tin closes after the phase's bgnd and ser, so that its plate has left any level above vin.
-* tout2 closes after bgnd, which opens for the dead time between roles 2 and 3, so that b_i is
-* grounded again before the capacitor meets Vout2.
+* Interlocks on bgnd's own gate. In High, tin waits for bgnd, which takes a top plate coming from
+* Vout1 back below vin before the plate-referenced bootstrap lifts the gate over it. tout2 waits
+* for bgnd, which opens for the dead time between roles 2 and 3, so that b_i is grounded again
+* before the capacitor meets Vout2.
 xtin_high_0 mode pe2 tin_high_b0 vdd vss drv_nand2
 xtin_on_0 peb0 tin_high_b0 precharge_b tin_on0 vdd vss drv_nand3
-xtin_late_0 tin_on0 tin_late0 vdd vss drv_rise_delay
+xtin_on_b_0 tin_on0 tin_on_b0 vdd vss drv_inv
+xtin_wait_0 mode_b g_bgnd_0 tin_wait0 vdd vss drv_nor2
+xtin_late_0 tin_on_b0 tin_wait0 tin_late0 vdd vss drv_nor2
 xg_tin_0 tin_late0 t0 g_tin_0 vdd vss drv_bootstrap
 xgb_tin_0 tin_on0 gb_tin_0 vdd vss drv_inv2
 xser_run_b_0 mode_b pe0 ser_run_b0 vdd vss drv_nand2
@@ -128,9 +138,9 @@ xtout1_on_0 peb1 precharge_b tout1_on0 vdd vss drv_nand2
 xtout1_off_0 tout1_on0 tout1_off0 vdd vss drv_inv
 xg_tout1_0 tout1_off0 g_tout1_0 vdd vss drv_inv2
 xgb_tout1_0 tout1_on0 gb_tout1_0 vdd vss drv_inv2
-xtout2_on_0 pe3 tout2_on0 vdd vss drv_rise_delay
-xtout2_off_0 tout2_on0 tout2_off0 vdd vss drv_inv
-xg_tout2_0 tout2_off0 g_tout2_0 vdd vss drv_inv2
+xtout2_on_b_0 pe3 g_bgnd_0 tout2_on_b0 vdd vss drv_nand2
+xtout2_on_0 tout2_on_b0 tout2_on0 vdd vss drv_inv
+xg_tout2_0 tout2_on_b0 g_tout2_0 vdd vss drv_inv2
 xgb_tout2_0 tout2_on0 gb_tout2_0 vdd vss drv_inv2
 xbgnd_high_0 mode pe0 bgnd_high_b0 vdd vss drv_nand2
 xbgnd_on_0 peb2 peb3 bgnd_high_b0 bgnd_on0 vdd vss drv_nand3
@@ -140,7 +150,9 @@ xg_bgnd_0 bgnd_on_b0 g_bgnd_0 vdd vss drv_inv
 * capacitor 1: roles 0, 1, 2, 3 fall in phases 1, 2, 3, 0
 xtin_high_1 mode pe3 tin_high_b1 vdd vss drv_nand2
 xtin_on_1 peb1 tin_high_b1 precharge_b tin_on1 vdd vss drv_nand3
-xtin_late_1 tin_on1 tin_late1 vdd vss drv_rise_delay
+xtin_on_b_1 tin_on1 tin_on_b1 vdd vss drv_inv
+xtin_wait_1 mode_b g_bgnd_1 tin_wait1 vdd vss drv_nor2
+xtin_late_1 tin_on_b1 tin_wait1 tin_late1 vdd vss drv_nor2
 xg_tin_1 tin_late1 t1 g_tin_1 vdd vss drv_bootstrap
 xgb_tin_1 tin_on1 gb_tin_1 vdd vss drv_inv2
 xser_run_b_1 mode_b pe1 ser_run_b1 vdd vss drv_nand2
@@ -154,9 +166,9 @@ xtout1_on_1 peb2 precharge_b tout1_on1 vdd vss drv_nand2
 xtout1_off_1 tout1_on1 tout1_off1 vdd vss drv_inv
 xg_tout1_1 tout1_off1 g_tout1_1 vdd vss drv_inv2
 xgb_tout1_1 tout1_on1 gb_tout1_1 vdd vss drv_inv2
-xtout2_on_1 pe0 tout2_on1 vdd vss drv_rise_delay
-xtout2_off_1 tout2_on1 tout2_off1 vdd vss drv_inv
-xg_tout2_1 tout2_off1 g_tout2_1 vdd vss drv_inv2
+xtout2_on_b_1 pe0 g_bgnd_1 tout2_on_b1 vdd vss drv_nand2
+xtout2_on_1 tout2_on_b1 tout2_on1 vdd vss drv_inv
+xg_tout2_1 tout2_on_b1 g_tout2_1 vdd vss drv_inv2
 xgb_tout2_1 tout2_on1 gb_tout2_1 vdd vss drv_inv2
 xbgnd_high_1 mode pe1 bgnd_high_b1 vdd vss drv_nand2
 xbgnd_on_1 peb3 peb0 bgnd_high_b1 bgnd_on1 vdd vss drv_nand3
@@ -166,7 +178,9 @@ xg_bgnd_1 bgnd_on_b1 g_bgnd_1 vdd vss drv_inv
 * capacitor 2: roles 0, 1, 2, 3 fall in phases 2, 3, 0, 1
 xtin_high_2 mode pe0 tin_high_b2 vdd vss drv_nand2
 xtin_on_2 peb2 tin_high_b2 precharge_b tin_on2 vdd vss drv_nand3
-xtin_late_2 tin_on2 tin_late2 vdd vss drv_rise_delay
+xtin_on_b_2 tin_on2 tin_on_b2 vdd vss drv_inv
+xtin_wait_2 mode_b g_bgnd_2 tin_wait2 vdd vss drv_nor2
+xtin_late_2 tin_on_b2 tin_wait2 tin_late2 vdd vss drv_nor2
 xg_tin_2 tin_late2 t2 g_tin_2 vdd vss drv_bootstrap
 xgb_tin_2 tin_on2 gb_tin_2 vdd vss drv_inv2
 xser_run_b_2 mode_b pe2 ser_run_b2 vdd vss drv_nand2
@@ -180,9 +194,9 @@ xtout1_on_2 peb3 precharge_b tout1_on2 vdd vss drv_nand2
 xtout1_off_2 tout1_on2 tout1_off2 vdd vss drv_inv
 xg_tout1_2 tout1_off2 g_tout1_2 vdd vss drv_inv2
 xgb_tout1_2 tout1_on2 gb_tout1_2 vdd vss drv_inv2
-xtout2_on_2 pe1 tout2_on2 vdd vss drv_rise_delay
-xtout2_off_2 tout2_on2 tout2_off2 vdd vss drv_inv
-xg_tout2_2 tout2_off2 g_tout2_2 vdd vss drv_inv2
+xtout2_on_b_2 pe1 g_bgnd_2 tout2_on_b2 vdd vss drv_nand2
+xtout2_on_2 tout2_on_b2 tout2_on2 vdd vss drv_inv
+xg_tout2_2 tout2_on_b2 g_tout2_2 vdd vss drv_inv2
 xgb_tout2_2 tout2_on2 gb_tout2_2 vdd vss drv_inv2
 xbgnd_high_2 mode pe2 bgnd_high_b2 vdd vss drv_nand2
 xbgnd_on_2 peb0 peb1 bgnd_high_b2 bgnd_on2 vdd vss drv_nand3
@@ -192,7 +206,9 @@ xg_bgnd_2 bgnd_on_b2 g_bgnd_2 vdd vss drv_inv
 * capacitor 3: roles 0, 1, 2, 3 fall in phases 3, 0, 1, 2
 xtin_high_3 mode pe1 tin_high_b3 vdd vss drv_nand2
 xtin_on_3 peb3 tin_high_b3 precharge_b tin_on3 vdd vss drv_nand3
-xtin_late_3 tin_on3 tin_late3 vdd vss drv_rise_delay
+xtin_on_b_3 tin_on3 tin_on_b3 vdd vss drv_inv
+xtin_wait_3 mode_b g_bgnd_3 tin_wait3 vdd vss drv_nor2
+xtin_late_3 tin_on_b3 tin_wait3 tin_late3 vdd vss drv_nor2
 xg_tin_3 tin_late3 t3 g_tin_3 vdd vss drv_bootstrap
 xgb_tin_3 tin_on3 gb_tin_3 vdd vss drv_inv2
 xser_run_b_3 mode_b pe3 ser_run_b3 vdd vss drv_nand2
@@ -206,9 +222,9 @@ xtout1_on_3 peb0 precharge_b tout1_on3 vdd vss drv_nand2
 xtout1_off_3 tout1_on3 tout1_off3 vdd vss drv_inv
 xg_tout1_3 tout1_off3 g_tout1_3 vdd vss drv_inv2
 xgb_tout1_3 tout1_on3 gb_tout1_3 vdd vss drv_inv2
-xtout2_on_3 pe2 tout2_on3 vdd vss drv_rise_delay
-xtout2_off_3 tout2_on3 tout2_off3 vdd vss drv_inv
-xg_tout2_3 tout2_off3 g_tout2_3 vdd vss drv_inv2
+xtout2_on_b_3 pe2 g_bgnd_3 tout2_on_b3 vdd vss drv_nand2
+xtout2_on_3 tout2_on_b3 tout2_on3 vdd vss drv_inv
+xg_tout2_3 tout2_on_b3 g_tout2_3 vdd vss drv_inv2
 xgb_tout2_3 tout2_on3 gb_tout2_3 vdd vss drv_inv2
 xbgnd_high_3 mode pe3 bgnd_high_b3 vdd vss drv_nand2
 xbgnd_on_3 peb1 peb2 bgnd_high_b3 bgnd_on3 vdd vss drv_nand3

@@ -151,7 +151,7 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 ## Device stress at enable
 
-The stress bench (`benches/stress.sp`) runs the first 3 us after enable rises from a 1 us low time, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the final circuit, schematic driver around the extracted stage):
+The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2.5 us after enable rises, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the final circuit, schematic driver around the extracted stage):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -159,7 +159,7 @@ The stress bench (`benches/stress.sp`) runs the first 3 us after enable rises fr
 | after a High pick, Vin 0.65 V | 1.890 V | 1.724 V | 2.060 V |
 | lowest bottom plate, either case | -0.136 V | -0.126 V | -0.138 V |
 
-The row is met at tt and ss_cold and missed at ff_hot. There every gate driven to vdd sits at 1.98 V, the limit itself, and the bottom plates dip below ground: 0.14 V on the first dump into a discharged Vout2, and about 26 mV in every cycle after that. The dip in every cycle did not shrink when bgnd went from 6 to 10 um, so it is not bgnd's IR drop alone, and its cause was not traced. `doc/failures.md` records the five attempts.
+The row is met at tt and ss_cold and missed at ff_hot. There every gate driven to vdd sits at 1.98 V, the limit itself, and the bottom plates dip below ground: 0.14 V on the first dump into a discharged Vout2, and about 26 mV in every cycle after that. The dip in every cycle is bgnd's charge injection as it opens at the end of role 3, which leaves the plate floating below ground through the dead time. `doc/failures.md` records the six attempts.
 
 ## Operating limits
 

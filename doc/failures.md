@@ -297,6 +297,15 @@ gate-to-terminal voltage, start-up / restart, on the schematic driver around the
 | 3 | bgnd widened from 2 to 6 um, to cut the IR drop that pulls a grounded bottom plate down while its capacitor feeds Vout2 | 2.030 / 1.874 | 1.875 / 1.713 | 2.184 / 2.040 |
 | 4 | tout2 closes about 1 ns after its phase starts, once bgnd, which opens for the dead time between roles 2 and 3, is on again | 1.986 / not run | not run | 2.168 / not run |
 | 5 | bgnd widened to 10 um | 1.943 / 1.890 | 1.746 / 1.724 | 2.128 / 2.060 |
+| 6 | ser closes about 2 ns after its phase starts, after tin, so that the link's current flows into the grounded pair | 1.967 / 1.891 | 1.757 / 1.724 | 2.159 / 2.054 |
+
+| 7 | the delays of attempts 1, 4 and 6 replaced by interlocks on bgnd's own gate: tout2 waits for bgnd, and in High tin waits for it too | 1.948 / 1.867 | 1.746 / 1.697 | 2.125 / 2.042 |
+
+Attempt 6 made tt worse and did not move the dip in every cycle, so it was taken back. Attempt 7 came from a
+whole signoff run of attempt 5, where digital_power read 10.03 uW at tt against its limit of 10 uW (8.13 uW
+before). Each rising-edge delay (two 0.42/1 um inverters into a NAND) costs about 0.24 uW at 2 MHz in gate charge
+and crowbar current, and eight of them ran every cycle. The interlocks order the same edges with three small gates
+a lane, and only the enable-low sequence keeps its delays, which switch once per enable.
 
 The first attempt also emptied the capacitors through bgnd. That grounded each series loop, and the discharge
 current through bgnd pulled bottom plates to -0.25 V at the fall of enable, so bgnd was taken out of the emptying.
@@ -307,8 +316,11 @@ enable rises.
 
 What remains is bottom plates below ground. In role 3 the capacitor feeds Vout2 with its bottom plate grounded
 through bgnd, and the first dump into a discharged Vout2 pulled b_i to -0.19 V before bgnd went to 10 um and to
--0.14 V after. Later cycles dip about 26 mV at 6 um and still 26 mV at 10 um, so that dip is not bgnd's IR drop, and
-its cause was not traced.
+-0.14 V after. Later cycles dip about 26 mV at 6 um and still 26 mV at 10 um. A saved trace at ff_hot
+shows why: the dip comes when bgnd opens at the end of role 3, and the bottom plate then floats at about -17 mV
+through the dead time. That is bgnd's own charge injection at turn-off, which grows with its width, so widening bgnd
+cut the first dump but not this dip. A slower falling edge on bgnd's gate would leave a few millivolts of it, still
+below ground, and was not tried.
 At ff_hot every gate that is off or on at vdd sits at 1.98 V, the limit itself, so any dip below ground exceeds it
 there, and the row stays open at that corner. At ff_hot the worst device after attempt 5 is the tin bootstrap as it
 releases at the rise of enable, with its gate 2.13 V over its base for a few hundred picoseconds, which was not
