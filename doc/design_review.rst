@@ -162,9 +162,9 @@ test or run that covers it now. A second reading of the plan added the case at t
        in role 1 is charged backwards while Vout1 is still below Vin, and in role 2 its grounded bottom plate puts
        its top plate below ground.
      - serious
-     - Each bootstrap follows its own plate instead of vin. tin closes about 1 ns after its phase's bgnd and ser,
-       and tout2 about 1 ns after bgnd. While enable is low every tin and tout1 closes, so Vout1 starts from Vin.
-       bgnd is 10 um. Met at tt (1.943 V) and ss_cold (1.746 V), missed at ff_hot (2.128 V), where the gates sit at
+     - Each bootstrap follows its own plate instead of vin. tout2 waits for bgnd's gate, and in High tin waits for
+       it too. While enable is low every tin and tout1 closes, so Vout1 starts from Vin.
+       bgnd is 10 um. Met at tt (1.948 V) and ss_cold (1.746 V), missed at ff_hot (2.125 V), where the gates sit at
        the limit and the bottom plates dip below ground in every cycle. The row is on the pending list.
      - The project's row ``oxide_stress`` (restart 0, every corner), and the planted fault
        ``bootstrap_wrong_plate``.
@@ -175,8 +175,8 @@ test or run that covers it now. A second reading of the plan added the case at t
      - serious
      - While enable is low every ser closes, once the phase switches have opened, so each pair of capacitors
        empties around its own loop. bgnd stays open, because a loop grounded through it pulled a bottom plate to
-       -0.25 V. The datasheet asks for at least 1 us of enable low. Met at tt (1.890 V) and ss_cold (1.724 V),
-       missed at ff_hot (2.060 V).
+       -0.25 V. The datasheet asks for at least 1 us of enable low. Met at tt (1.867 V) and ss_cold (1.697 V),
+       missed at ff_hot (2.042 V).
      - ``oxide_stress`` (restart 1, every corner).
    * - 23
      - Normal had no upper Vin limit in the datasheet, but its top plates pass vdd at 1.62 V near Vin 1.08 V and

@@ -155,11 +155,11 @@ The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2.5
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| from discharged outputs, Vin 1.0 V | 1.943 V | 1.746 V | 2.128 V |
-| after a High pick, Vin 0.65 V | 1.890 V | 1.724 V | 2.060 V |
-| lowest bottom plate, either case | -0.136 V | -0.126 V | -0.138 V |
+| from discharged outputs, Vin 1.0 V | 1.948 V | 1.746 V | 2.125 V |
+| after a High pick, Vin 0.65 V | 1.867 V | 1.697 V | 2.042 V |
+| lowest bottom plate, either case | -0.137 V | -0.126 V | -0.139 V |
 
-The row is met at tt and ss_cold and missed at ff_hot. There every gate driven to vdd sits at 1.98 V, the limit itself, and the bottom plates dip below ground: 0.14 V on the first dump into a discharged Vout2, and about 26 mV in every cycle after that. The dip in every cycle is bgnd's charge injection as it opens at the end of role 3, which leaves the plate floating below ground through the dead time. `doc/failures.md` records the six attempts.
+The row is met at tt and ss_cold and missed at ff_hot. There every gate driven to vdd sits at 1.98 V, the limit itself, and the bottom plates dip below ground: 0.14 V on the first dump into a discharged Vout2, and about 26 mV in every cycle after that. The dip in every cycle is bgnd's charge injection as it opens at the end of role 3, which leaves the plate floating below ground through the dead time. `doc/failures.md` records the nine attempts.
 
 ## Operating limits
 

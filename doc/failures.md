@@ -300,12 +300,17 @@ gate-to-terminal voltage, start-up / restart, on the schematic driver around the
 | 6 | ser closes about 2 ns after its phase starts, after tin, so that the link's current flows into the grounded pair | 1.967 / 1.891 | 1.757 / 1.724 | 2.159 / 2.054 |
 
 | 7 | the delays of attempts 1, 4 and 6 replaced by interlocks on bgnd's own gate: tout2 waits for bgnd, and in High tin waits for it too | 1.948 / 1.867 | 1.746 / 1.697 | 2.125 / 2.042 |
+| 8 | a latch holds bgnd through the dead time between roles 2 and 3, and tout2 no longer waits for bgnd | 1.945 / 1.867 | 1.746 / 1.697 | 2.193 / 2.044 |
+| 9 | the latch of attempt 8 with tout2 waiting for bgnd again | 1.948 / not run | not run | 2.125 / not run |
 
 Attempt 6 made tt worse and did not move the dip in every cycle, so it was taken back. Attempt 7 came from a
 whole signoff run of attempt 5, where digital_power read 10.03 uW at tt against its limit of 10 uW (8.13 uW
 before). Each rising-edge delay (two 0.42/1 um inverters into a NAND) costs about 0.24 uW at 2 MHz in gate charge
 and crowbar current, and eight of them ran every cycle. The interlocks order the same edges with three small gates
-a lane, and only the enable-low sequence keeps its delays, which switch once per enable.
+a lane, and only the enable-low sequence keeps its delays, which switch once per enable. That gave 9.36 uW in the function
+bench at tt. bgnd at 10 um still swung its gate twice a cycle, once more for the dead time between roles 2 and 3,
+so attempt 8 holds it through that gap with a latch, which gave 8.92 uW. Without the tout2 interlock the first dump
+at ff_hot reached -0.21 V, so attempt 9 keeps both. The design is attempt 9.
 
 The first attempt also emptied the capacitors through bgnd. That grounded each series loop, and the discharge
 current through bgnd pulled bottom plates to -0.25 V at the fall of enable, so bgnd was taken out of the emptying.
