@@ -15,7 +15,7 @@
 .param draw_h={draw_high(vlight, 0.5meg)} draw_n={draw_normal(vlight, 2meg)}
 .param idraw={restart ? draw_h : draw_n}
 .param t_low=1u
-.param t_stop={t_low + 2.5u}
+.param t_stop={t_low + 2u}
 .csparam t_rise={t_low}
 .csparam t_stop={t_stop}
 .param vout1_start={restart ? 2*vlight - 0.06 : 0} vout2_start={restart ? vlight - 0.03 : 0}

@@ -28,7 +28,7 @@ Power Management for Batteryless Biomedical Implant Devices" (Proc. IEEE ICECS, 
 | Block | File | Contents |
 |---|---|---|
 | power_stage | `netlist/power_stage.spice`, drawn by `layout/power_stage.py` | 20 transmission gates (nfet_01v8_lvt, pfet_01v8), 4 NMOS ground switches, four 100 pF cap_mim_m3_1 arrays; 696 x 353 um |
-| switch_driver | `netlist/switch_driver.spice` | phase router and gate drivers, both polarities for every transmission gate, MIM bootstrap on the tin and bin NMOS gates |
+| switch_driver | `netlist/switch_driver.spice` | phase router and gate drivers, both polarities for every transmission gate, MIM bootstrap on the tin and bin NMOS gates referenced to each switch's own plate, turn-on delays that order each phase, and the enable-low state that empties the flying capacitors and brings Vout1 to Vin |
 | clock_generator | `netlist/clock_generator.spice` | two-phase non-overlapping input clock, Johnson counter, divider by 1, 2 or 4, one-hot ring of four flip-flops, non-overlap delay cells, logic clock and gated strobe |
 | comparator | `netlist/comparator.spice` | PMOS-input StrongARM with an SR latch that clears while its clock is stopped |
 | sense_divider | `netlist/sense_divider.spice` | seven res_xhigh_po units (4/7) with a MIM filter |
@@ -101,7 +101,14 @@ High mode is for Vin up to 0.8 V. Calibration runs once after enable, so a chip 
 light later rises. In the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage, other blocks
 schematic), a chip calibrated at Vin 0.64 V kept High
 when Vin rose to 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again
-when Vin passes 0.8 V. force_en must be driven while enable is high.
+when Vin passes 0.8 V. Normal mode is for Vin up to 1.08 V (a hand estimate from the design review). force_en must
+be driven while enable is high.
+
+Enable must be low for at least 1 us before each rise, after power-up too. While it is low the driver empties the
+flying capacitors around their series loops and then holds them at Vin with Vout1, so that the next start neither
+meets a capacitor charged above Vin nor charges one backwards into a Vout1 below Vin. The oxide stress row holds
+every power-stage and bootstrap device to the digital supply's 1.98 V maximum over the minimum enable-low time and the first 2 us after enable; it is
+met at tt and ss_cold and missed at ff_hot (`doc/datasheet.md`, "Device stress at enable").
 
 ## Using it
 
@@ -109,8 +116,8 @@ Two commands do all the set-up on a fresh machine, given the tools below:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic's co-simulation library and runs the whole core at typical (function bench), printing its figures |
-| `make test` | the unit tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make sim` | builds the logic's co-simulation library and the power stage's layout, and runs the whole core at typical (function bench), printing its figures |
+| `make test` | builds the same, then runs the unit tests (pytest) and `signoff run` on every configuration in `signoff/` |
 | `make gmid` | device and switch-conductance tables from the kit's models, in `doc/gmid_tables.md` |
 | `make picks` | the logic's pick against the steady bench's pick at Vin 0.6, 0.8 and 1.0 V, tt, ss_cold and ff_hot, in `doc/calibration_picks.md` |
 | `make layout` | the power stage's GDS in `build/gds` (gdstk, from the package registry) |

@@ -151,7 +151,7 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 ## Device stress at enable
 
-The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2.5 us after enable rises, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the final circuit, schematic driver around the extracted stage):
+The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2 us after enable rises, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the final circuit, schematic driver around the extracted stage):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -166,7 +166,7 @@ The row is met at tt and ss_cold and missed at ff_hot. There every gate driven t
 - High mode is for Vin up to 0.8 V. Above that the top plates reach 2 Vin, which is beyond vdd at its lowest. The force pins can still select it, so do not force High above Vin 0.8 V.
 - Calibration runs once after each rising edge of enable. A chip that picked High at low light keeps High when the light rises: in the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage) a chip calibrated at Vin 0.64 V kept High at Vin 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again when Vin passes 0.8 V.
 - Normal mode is for Vin up to 1.08 V. There the top plates pass vdd at its lowest (1.62 V), and Vout1 reaches the top of its window (1.60 V) near Vin 1.09 V. Both figures are hand estimates from the model's drops at typical, made in the design review, and were not simulated.
-- Enable must stay low for at least 1 us before it rises, also after power-up. While enable is low the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 to Vin. The next start then finds no capacitor charged above Vin and no Vout1 below it, and the first phases cannot drive a plate far below ground. A shorter low time leaves the capacitors partly charged. Vout2 is left to its load while enable is low.
+- Enable must stay low for at least 1 us before it rises, also after power-up. While enable is low the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 to Vin. The next start then finds no capacitor charged above Vin and no Vout1 below it, and the first phases cannot drive a plate far below ground. At ss_cold the capacitors still hold up to 56 mV after 1 us, with Vout1 50 mV above Vin (stress bench, restart case, commit of attempt 7), and the stress row was met from that state. A shorter low time leaves the capacitors partly charged. Vout2 is left to its load while enable is low.
 - force_en must be driven. During reset the outputs show the reset setting whatever the force pins do, but once enable is high a floating force_en leaves mode and freq undefined.
 
 ## Layout

@@ -338,3 +338,12 @@ the 40-device clear-timer stack charged, and after the first strobe emptied the 
 within 250 ns at ff, 0 C. The clear then held above low into the first measured decision. Fix: the bench runs two
 unmeasured strobes and measures edges 2 to 5. No figure moved by more than 1 ps, so this was the bench's start-up,
 not the circuit.
+
+## Planted bootstrap fault on the wrong plate was not caught
+
+The first planted fault for the plate-referenced bootstraps tied each bin bootstrap to its top plate t_i instead of
+b_i. On a patched copy the stress bench read 1.978 V (restart 0) and 1.960 V (restart 1) at tt and 1.785 V at
+ss_cold, just under the 1.98 V limit, because the gate rises only by the capacitor's voltage, about 0.45 V, over its
+proper level, and at ff_hot the row already fails without the fault. It stays in the configuration as a listed miss
+on the pending list. A second fault, the core still tying the bootstrap references to vin as before the repair, read
+2.041 V at tt from discharged outputs and is caught.
