@@ -38,6 +38,12 @@ xcore vin vout1 vout2 vdd vdd_clock vdd_driver 0 clk_in enable vref mode div_sel
 xabove above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
+* Enable is low at the start only to reset the ring. The driver's enable-low sequence, which would
+* empty the precharged capacitors and tie Vout1 to vin, is held at its start until enable rises.
+.ic v(xcore.xdriver.xempty_early.late)=0 v(xcore.xdriver.empty_early)=0
+.ic v(xcore.xdriver.xempty.late)=0 v(xcore.xdriver.empty)=0
+.ic v(xcore.xdriver.xprecharge.late)=0 v(xcore.xdriver.precharge)=0
+
 * precharge for phase 0
 .ic v(vin)={vin} v(vout1)={1.5*vin-0.06} v(vout2)={0.5*vin-0.03}
 .ic v(xcore.t0)={vin} v(xcore.b0)={vin/2} v(xcore.t1)={0.5*vin-0.03} v(xcore.b1)=0

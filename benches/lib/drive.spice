@@ -8,7 +8,7 @@ rclk clk_src clk_in 100
 vref_src ref_src 0 0.6
 rref ref_src vref 10k
 
-.param enable_delay=40n
+.param enable_delay=1n
 venable enable_src 0 pulse(0 {vdd} {enable_delay} 2n 2n 1 2)
 renable enable_src enable 100
 

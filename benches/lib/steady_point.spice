@@ -23,6 +23,12 @@ xcore vin vout1 vout2 vdd vdd vdd 0 clk_in enable vref mode div_sel1 div_sel0
 xabove above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
+* Enable is low at the start only to reset the ring. The driver's enable-low sequence, which would
+* empty the precharged capacitors and tie Vout1 to vin, is held at its start until enable rises.
+.ic v(xcore.xdriver.xempty_early.late)=0 v(xcore.xdriver.empty_early)=0
+.ic v(xcore.xdriver.xempty.late)=0 v(xcore.xdriver.empty)=0
+.ic v(xcore.xdriver.xprecharge.late)=0 v(xcore.xdriver.precharge)=0
+
 * precharge for phase 0
 .ic v(vin)={vin} v(vout1)={vout1_start} v(vout2)={vout2_start}
 .ic v(xcore.t0)={vin} v(xcore.b0)={vin*(1 - mode_level)/2} v(xcore.t1)={vout2_start} v(xcore.b1)=0

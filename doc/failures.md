@@ -347,3 +347,13 @@ ss_cold, just under the 1.98 V limit, because the gate rises only by the capacit
 proper level, and at ff_hot the row already fails without the fault. It stays in the configuration as a listed miss
 on the pending list. A second fault, the core still tying the bootstrap references to vin as before the repair, read
 2.041 V at tt from discharged outputs and is caught.
+
+## Precharged benches lost their precharge to the enable-low state
+
+Once enable low started emptying the capacitors and tying Vout1 to vin, the function and steady benches, which hold
+enable low for 40 ns at the start only to reset the ring, lost much of their precharge in that time, and in the
+operating point before it. The steady bench then voided its High runs at Vin 0.6 V: Vin averaged 0.5735 V at tt and
+0.5481 V at ff_hot against 0.6 V, because the converter was still recharging its rails in the window. Fix: those
+benches raise enable after 1 ns and hold the driver's enable-low sequence at its start in the operating point
+(`.ic` on its delay nodes), so they start from the state they precharge, as a converter that has been running
+would. The steady bench then read Vin 0.5939 V at tt and 0.5871 V at ff_hot.
