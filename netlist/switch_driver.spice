@@ -19,17 +19,6 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends drv_nand2
 
-.subckt drv_nand4 a b c d y vdd vss
-xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends drv_nand4
-
 .subckt drv_nand3 a b c y vdd vss
 xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -38,15 +27,6 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends drv_nand3
-
-.subckt drv_nor3 a b c y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpc y c mid2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends drv_nor3
 
 .subckt drv_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -136,11 +116,10 @@ xprecharge empty precharge vdd vss drv_rise_delay
 xprecharge_b precharge precharge_b vdd vss drv_inv
 
 * capacitor 0: roles 0, 1, 2, 3 fall in phases 0, 1, 2, 3
-* tout2 waits for bgnd's own gate, so that b_i is grounded before the capacitor meets Vout2, and
-* in High tin waits for it too, because bgnd takes a top plate coming from Vout1 back below vin
-* before the plate-referenced bootstrap lifts the gate over it. A latch set in role 2 and cleared
-* in role 3 (or by enable low) holds bgnd through the dead time between the two, so that its
-* gate swings once a cycle.
+* Interlocks on bgnd's own gate. In High, tin waits for bgnd, which takes a top plate coming from
+* Vout1 back below vin before the plate-referenced bootstrap lifts the gate over it. tout2 waits
+* for bgnd, which opens for the dead time between roles 2 and 3, so that b_i is grounded again
+* before the capacitor meets Vout2.
 xtin_high_0 mode pe2 tin_high_b0 vdd vss drv_nand2
 xtin_on_0 peb0 tin_high_b0 precharge_b tin_on0 vdd vss drv_nand3
 xtin_on_b_0 tin_on0 tin_on_b0 vdd vss drv_inv
@@ -164,9 +143,7 @@ xtout2_on_0 tout2_on_b0 tout2_on0 vdd vss drv_inv
 xg_tout2_0 tout2_on_b0 g_tout2_0 vdd vss drv_inv2
 xgb_tout2_0 tout2_on0 gb_tout2_0 vdd vss drv_inv2
 xbgnd_high_0 mode pe0 bgnd_high_b0 vdd vss drv_nand2
-xbridge_0 pe3 enable_b bridge_b0 bridge0 vdd vss drv_nor3
-xbridge_b_0 pe2 bridge0 bridge_b0 vdd vss drv_nor2
-xbgnd_on_0 peb2 peb3 bgnd_high_b0 bridge_b0 bgnd_on0 vdd vss drv_nand4
+xbgnd_on_0 peb2 peb3 bgnd_high_b0 bgnd_on0 vdd vss drv_nand3
 xbgnd_on_b_0 bgnd_on0 bgnd_on_b0 vdd vss drv_inv
 xg_bgnd_0 bgnd_on_b0 g_bgnd_0 vdd vss drv_inv
 
@@ -194,9 +171,7 @@ xtout2_on_1 tout2_on_b1 tout2_on1 vdd vss drv_inv
 xg_tout2_1 tout2_on_b1 g_tout2_1 vdd vss drv_inv2
 xgb_tout2_1 tout2_on1 gb_tout2_1 vdd vss drv_inv2
 xbgnd_high_1 mode pe1 bgnd_high_b1 vdd vss drv_nand2
-xbridge_1 pe0 enable_b bridge_b1 bridge1 vdd vss drv_nor3
-xbridge_b_1 pe3 bridge1 bridge_b1 vdd vss drv_nor2
-xbgnd_on_1 peb3 peb0 bgnd_high_b1 bridge_b1 bgnd_on1 vdd vss drv_nand4
+xbgnd_on_1 peb3 peb0 bgnd_high_b1 bgnd_on1 vdd vss drv_nand3
 xbgnd_on_b_1 bgnd_on1 bgnd_on_b1 vdd vss drv_inv
 xg_bgnd_1 bgnd_on_b1 g_bgnd_1 vdd vss drv_inv
 
@@ -224,9 +199,7 @@ xtout2_on_2 tout2_on_b2 tout2_on2 vdd vss drv_inv
 xg_tout2_2 tout2_on_b2 g_tout2_2 vdd vss drv_inv2
 xgb_tout2_2 tout2_on2 gb_tout2_2 vdd vss drv_inv2
 xbgnd_high_2 mode pe2 bgnd_high_b2 vdd vss drv_nand2
-xbridge_2 pe1 enable_b bridge_b2 bridge2 vdd vss drv_nor3
-xbridge_b_2 pe0 bridge2 bridge_b2 vdd vss drv_nor2
-xbgnd_on_2 peb0 peb1 bgnd_high_b2 bridge_b2 bgnd_on2 vdd vss drv_nand4
+xbgnd_on_2 peb0 peb1 bgnd_high_b2 bgnd_on2 vdd vss drv_nand3
 xbgnd_on_b_2 bgnd_on2 bgnd_on_b2 vdd vss drv_inv
 xg_bgnd_2 bgnd_on_b2 g_bgnd_2 vdd vss drv_inv
 
@@ -254,9 +227,7 @@ xtout2_on_3 tout2_on_b3 tout2_on3 vdd vss drv_inv
 xg_tout2_3 tout2_on_b3 g_tout2_3 vdd vss drv_inv2
 xgb_tout2_3 tout2_on3 gb_tout2_3 vdd vss drv_inv2
 xbgnd_high_3 mode pe3 bgnd_high_b3 vdd vss drv_nand2
-xbridge_3 pe2 enable_b bridge_b3 bridge3 vdd vss drv_nor3
-xbridge_b_3 pe1 bridge3 bridge_b3 vdd vss drv_nor2
-xbgnd_on_3 peb1 peb2 bgnd_high_b3 bridge_b3 bgnd_on3 vdd vss drv_nand4
+xbgnd_on_3 peb1 peb2 bgnd_high_b3 bgnd_on3 vdd vss drv_nand3
 xbgnd_on_b_3 bgnd_on3 bgnd_on_b3 vdd vss drv_inv
 xg_bgnd_3 bgnd_on_b3 g_bgnd_3 vdd vss drv_inv
 

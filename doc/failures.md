@@ -310,7 +310,12 @@ and crowbar current, and eight of them ran every cycle. The interlocks order the
 a lane, and only the enable-low sequence keeps its delays, which switch once per enable. That gave 9.36 uW in the function
 bench at tt. bgnd at 10 um still swung its gate twice a cycle, once more for the dead time between roles 2 and 3,
 so attempt 8 holds it through that gap with a latch, which gave 8.92 uW. Without the tout2 interlock the first dump
-at ff_hot reached -0.21 V, so attempt 9 keeps both. The design is attempt 9.
+at ff_hot reached -0.21 V, so attempt 9 kept both. In the whole .ci/run of attempt 9 (commit bbd132a, clean clone)
+the non-overlap bench then gave no value in 58 of its 60 runs, because it expects four switch boundaries on every
+bottom plate in its window, and the held bgnd leaves three. There was no time left in the session to teach the bench
+the new sequence, so the latch was taken back and the design is attempt 7, at 9.36 uW. That run also showed that
+signoff holds a fault on oxide_stress open while the row misses at ff_hot, so both stress faults are on the pending
+list.
 
 The first attempt also emptied the capacitors through bgnd. That grounded each series loop, and the discharge
 current through bgnd pulled bottom plates to -0.25 V at the fall of enable, so bgnd was taken out of the emptying.

@@ -27,15 +27,13 @@ Each phase is first gated with enable (pe_p and its complement peb_p). Capacitor
 | bin_i | 1 | pe for role 1 |
 | tout1_i | 1 | pe for role 1, or precharge |
 | tout2_i | 3 | pe for role 3 and g_bgnd |
-| bgnd_i | 2 and 3, and 0 in High | NAND4 of peb for roles 2 and 3, NAND(mode, pe for role 0) and the bridge latch |
+| bgnd_i | 2 and 3, and 0 in High | NAND3 of peb for roles 2 and 3 with NAND(mode, pe for role 0) |
 
 A switch that stays on across a phase boundary (bgnd, tin in High) dips for the dead time, which costs a little gate charge. Gates of 10 to 20 fF are driven by drv_inv2 (0.84/1.68 um), the series links and bgnd by the minimum inverter.
 
 ### Order within a phase
 
 Two switches wait for bgnd's own gate. tout2 closes only once g_bgnd is high (NAND of its role's pe with g_bgnd), so that the bottom plate is grounded before the capacitor meets Vout2. In High, tin waits for g_bgnd too (a NOR of mode_b and g_bgnd holds it), because a top plate coming from Vout1 at about 2 Vin must be back below vin before the plate-referenced bootstrap lifts the gate over it. Turn-off is not held, so the dead time between phases is unchanged. Rising-edge delays did the same at first, but eight of them switching every cycle added about 1.9 uW at 2 MHz.
-
-bgnd is on in roles 2 and 3, and an OR of the two phases would open it for the dead time between them. A NOR latch (bridge_i) set by role 2's pe and cleared by role 3's pe, or by enable low, holds it through that gap, so its 10 um gate swings once a cycle. That saved about 0.4 uW at 2 MHz.
 
 ### Enable low
 
