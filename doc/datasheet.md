@@ -56,7 +56,7 @@ The transistors pick the same at Vin 0.6, 0.8 and 1.0 V at every corner, both in
 
 ## Specification
 
-Every row of the specification and the project's own rows, from the whole `.ci/run` on a clean clone of commit 7ab61bc (`doc/results.md` has signoff's own table). signoff prints these rows as met on the schematic, because the blocks other than the power stage are not drawn.
+Every row of the specification and the project's own rows, from the whole `.ci/run` on a clean clone of commit 7ab61bc (`doc/results.md` has signoff's own table). signoff prints these rows as met on the schematic, because the blocks other than the power stage are not drawn. The driver has changed since that run, for the stress at enable. On the current driver the function bench gives 9.36 uW of digital power at tt (signoff sim, schematic, extracted stage), and the power_stage configuration's steady bench gives efficiency of 73.98% at tt, 77.25% at ss_cold and 60.33% at ff_hot at Vin 0.8 V. The rest of this table was not rerun on it.
 
 | Row | Limit | Figure | Worst corner | Margin | Source |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 ## Device stress at enable
 
-The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2 us after enable rises, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the final circuit, schematic driver around the extracted stage):
+The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2 us after enable rises, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the driver of commit e35bfa1, which the latest commit uses again, with the stress bench running 2.5 us after enable; schematic driver around the extracted stage):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
