@@ -15,10 +15,14 @@ all: cosim
 sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# unit tests, then every configuration in signoff/, whole
+# unit tests, then every configuration in signoff/, whole.
+# At most four simulations at once: on the eight-core machine the function bench at tt took
+# 293 CPU-seconds alone, 281 to 299 four at once and about 475 eight at once (doc/simulation.md),
+# so eight at once cost about 1.6 times the CPU for little more throughput.
+TEST_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
 test: cosim layout
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(TEST_JOBS); done
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid --summary doc/gmid_tables.md

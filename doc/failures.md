@@ -336,6 +336,18 @@ there, and the row stays open at that corner. At ff_hot the worst device after a
 releases at the rise of enable, with its gate 2.13 V over its base for a few hundred picoseconds, which was not
 chased further.
 
+A scratch copy of the stress bench at ff_hot, restart case, on the driver of attempt 7 also saved bgnd's, ser's and
+bin's gates on capacitor 0 (no circuit change, so it is analysis and not a tenth attempt). Two things keep the row
+out of reach at that corner in this topology, not only the dips. The gates themselves are kicked above vdd: the off
+ser PMOS gate reached 2.025 V with vdd at 1.979 V, so its 2.042 V came from 45 mV of overshoot and 17 mV of dip,
+and bgnd's gate reached 1.999 V over a plate at 0 V. Each is held by a minimum inverter, and the switch's own
+overlap capacitance couples the plate's steps into it. And an NMOS switch with its gate at vdd that carries current
+out of ground, as bgnd does in every role 3 while its capacitor feeds Vout2, holds its drain I·R below ground, so its
+gate-to-drain voltage passes vdd whatever bgnd's width or edge. With vdd at 1.98 V, the limit itself, meeting the row
+at ff_hot needs the switches on the bottom plates driven from rails below vdd (bgnd's gate from Vout1, bin's PMOS gate
+from vin, ser's token PMOS removed) and gate drivers stiff enough to hold their nodes at the rail. That is a change
+of the stage's and driver's ports and of the drawn stage, and it was not built in this session.
+
 ## Fastest-decision bench read a refilled clear timer
 
 The first form of the comparator's fastest-decision bench measured from the second strobe. Its operating point left

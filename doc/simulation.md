@@ -148,3 +148,17 @@ bench (commit ff13ee1) took 154.6 CPU-minutes, before the model read its switch 
 supply at two clocks and before the steady bench's first-decision runs. A run of 12faa5d, with a shorter function
 window as well, took 114.1 CPU-minutes but let the router fault through (`doc/failures.md`). Earlier, commit 12c1895
 took 125.5 CPU-minutes without the model, logic and flow benches, and 893b8df took 214.
+
+The driver of the stress work (commit e35bfa1 on) has 446 transistors against 298, and the whole core runs about
+1.5 times slower: a 4 us run of the function deck at tt took 37,000 Newton iterations in 65.7 s against 31,918 in
+46.9 s on the driver of b968f4f (ngspice's rusage, one run each, nothing else running). The whole `.ci/run` of
+d615fd2 on a clean clone, with an empty HOME and eight simulations at once, took 42 min wall and 224 CPU-minutes
+(13,332 s user, 121 s system); its stress faults did not run, because signoff holds them while oxide_stress misses at
+ff_hot. Its largest parts, as the run folders' times read: startup 2,607 s, steady 2,330 s, nonoverlap 2,119 s,
+function 1,426 s, model 1,118 s, switch 891 s, offset 506 s, stress 486 s, and the stage configuration's steady bench
+479 s.
+
+Part of that is the machine and not the work. The function bench at tt (`signoff sim`, one thread) took 293
+CPU-seconds alone, 281 to 299 with four copies at once, and in the eight-at-once CI run about 475 (1,426 s for its
+three corners). Eight simulations at once cost about 1.6 times the CPU of four for little more throughput, so
+`make test` gives signoff at most four cores (`-j`, or the machine's cores where it has fewer).
