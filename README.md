@@ -49,10 +49,11 @@ sky130_fd_sc_hd (`doc/blocks/calibration_flow.md`). `doc/datasheet.md` is the da
 
 ## Results
 
-This session's work (oxide stress at enable) was run whole once, on commit bbd132a (`doc/results.md`), and that run
-was red: the non-overlap bench could not read the driver of that commit, and oxide_stress misses at ff_hot. Its
-figures are met on the schematic otherwise: efficiency 59.75% worst (73.79% at tt), digital power 9.38 uW at tt,
-start-up 30.0 us. The table below is the earlier signed-off run of 7ab61bc.
+The last whole `.ci/run`, on a clean clone of commit 40665a4, was green and printed SIGNOFF OPEN for both
+configurations, with everything open on the pending list (`doc/results.md` has its table). oxide_stress is met at
+tt and ss_cold and missed at ff_hot (2.125 V against 1.98 V). Its other figures: efficiency 60.35% worst (73.99% at
+tt), digital power 9.36 uW at tt, start-up 30.0 us, smallest non-overlap gap 3.31 ns. That run took 57 min 41 s and
+204 CPU-minutes, over the 150 allowed. The table below is the earlier signed-off run of 7ab61bc.
 
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole
 `.ci/run` on a clean clone of commit 7ab61bc, which took 20 min 16 s on eight cores and 121.6 CPU-minutes. Every

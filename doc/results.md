@@ -1,6 +1,49 @@
 # Sign-off table
 
-## Whole .ci/run of commit bbd132a
+## Whole .ci/run of commit 40665a4
+
+Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit
+40665a4, with an empty HOME and at most four simulations at once. It was green and printed SIGNOFF OPEN for both
+configurations, because everything that failed is on the pending list: oxide_stress misses at ff_hot, signoff holds
+both stress faults for that reason, and the stage's row is held until the other blocks are drawn. The router,
+bootstrap capacitor and logic faults were caught. The run took 57 min 41 s wall and 204 CPU-minutes (12,135 s user,
+112 s system), over the 150 CPU-minutes allowed.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Both outputs inside their windows, Normal at 2 MHz, Vin 0.8 V, typical (whole core, transistors) | at least 0 | 141.55 | mV | tt | 141.55 | 141.55 | met on the schematic |
+| Both outputs inside their windows, Normal at 2 MHz, Vin 0.8 V, every corner (whole core, transistors) | at least 0 | 139.84 | mV | ss_cold | 139.84 | 142.3 | met on the schematic |
+| From discharged outputs at Vin 0.8 V, done is high and Vout1 holds above 0.95 V (whole circuit, transistors) | at most 50 | 30.023 | us | ff_hot | 28.149 | 30.023 | met on the schematic |
+| Vout1 lowest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at least 0.95 | 1.138 | V | ff_hot vin=0.6 | 1.138 | 1.4675 | met on the schematic |
+| Vout1 highest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at most 1.6 | 1.4752 | V | ff_hot vin=1.0 | 1.1484 | 1.4752 | met on the schematic |
+| Vout2 lowest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at least 0.25 | 0.36764 | V | ss_cold vin=0.8 | 0.36764 | 0.57767 | met on the schematic |
+| Vout2 highest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at most 0.8 | 0.58616 | V | ss_cold vin=0.6 | 0.3757 | 0.58616 | met on the schematic |
+| Output power over PV-terminal plus digital-supply power at Vin 0.8 V (transistors, extracted) | at least 50 | 60.35 | % | ff_hot vin=0.8 | 60.35 | 77.18 | met on the schematic |
+| Vout1 ripple, peak to peak, at Vin 0.6, 0.8 and 1.0 V (transistors, extracted) | at most 50 | 10.44 | mV | ff_hot vin=0.6 | 7.112 | 10.44 | met on the schematic |
+| Digital-supply power with 2 MHz switching (transistors) | at most 10 | 9.3604 | uW | tt | 9.3604 | 9.3604 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, sigma of 40 fixed-seed mismatch samples (transistors) | at most 10 | 6.4874 | mV | tt, sigma of 40 samples | 6.4874 | 6.4874 | met on the schematic |
+| Model against transistors, average steady-state Vout1 at Vin 0.8 V (model) | at most 20 | 5.5072 | mV | ff_hot | 4.4776 | 5.5072 | met on the schematic |
+| Efficiency at Vin 0.8 V, typical (transistors, extracted) | at least 65 | 73.99 | % | tt vin=0.8 | 73.99 | 73.99 | met on the schematic (stretch) |
+| Vin steps of 10 mV from 0.6 to 1.0 V where the calibrated outputs leave their windows (model) | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic (stretch) |
+| Self-checking cocotb bench of the calibration logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs still unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup and hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.7796 | ns | tt | 0.7796 | 0.7796 | met |
+| Worst setup and hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.2134 | ns | tt | 0.2134 | 0.2134 | met |
+| Violations left after detailed routing of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Largest gate-to-source or gate-to-drain voltage of any power-stage or bootstrap device over the 1 us of enable low and 2 us after enable rises, from discharged outputs at Vin 1.0 V (restart 0) and from a High pick at Vin 0.65 V (restart 1), every corner; the limit is the digital supply's maximum | at most 1.98 | 2.1246 | V | ff_hot restart=0 | 1.6974 | 2.1246 | missed on the schematic |
+| Worst on-resistance of any power-stage switch with its driver, over its node range | at most 3000 | 2188 | Ohm | ss_cold | 467.96 | 2188 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, no mismatch, at every corner, so that calibration can still see 'below' when slow and cold | at least -30, at most 30 | 4.8054 | mV | ff_hot | -0.15246 | 4.8054 | met on the schematic |
+| Worst period error of ph0 and the logic clock inside the core, every corner; a miscount moves a period by a whole 125 ns input clock | at most 5 | 0.08 | ns | tt | 0.02 | 0.08 | met on the schematic |
+| Shortest gap between one power switch turning off and the next turning on at the same plate, each switch at its own threshold, Normal and High at 2 MHz, 20 fixed-seed mismatch samples at every corner (transistors) | at least 1 | 3.3145 | ns | ff_hot sample 11 | 3.3145 | 7.9249 | met on the schematic |
+
+The stage's own configuration, signoff/power_stage.toml, in the same run (DRC, LVS, pex and its layout fault
+passed):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output power over PV-terminal plus digital-supply power at Vin 0.8 V, extracted power stage | at least 50 | 60.33 | % | ff_hot vin=0.8 | 60.33 | 77.25 | met on the schematic |
+
+## Earlier run of commit bbd132a
 
 Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit
 bbd132a. That run was red: the non-overlap bench gave no value in 58 of 60 runs, because the bgnd latch of that commit
