@@ -3,7 +3,8 @@
 ## Whole .ci/run of commit 40665a4
 
 Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit
-40665a4, with an empty HOME and at most four simulations at once. It was green and printed SIGNOFF OPEN for both
+40665a4, with an empty HOME and at most four simulations at once, while a helper ran light logic and flow jobs
+beside it. Whole-core rows simulate the extracted power stage with the other blocks as schematics. It was green and printed SIGNOFF OPEN for both
 configurations, because everything that failed is on the pending list: oxide_stress misses at ff_hot, signoff holds
 both stress faults for that reason, and the stage's row is held until the other blocks are drawn. The router,
 bootstrap capacitor and logic faults were caught. The run took 57 min 41 s wall and 204 CPU-minutes (12,135 s user,

@@ -161,4 +161,6 @@ function 1,426 s, model 1,118 s, switch 891 s, offset 506 s, stress 486 s, and t
 Part of that is the machine and not the work. The function bench at tt (`signoff sim`, one thread) took 293
 CPU-seconds alone, 281 to 299 with four copies at once, and in the eight-at-once CI run about 475 (1,426 s for its
 three corners). Eight simulations at once cost about 1.6 times the CPU of four for little more throughput, so
-`make test` gives signoff at most four cores (`-j`, or the machine's cores where it has fewer).
+`make test` gives signoff at most four cores (`-j`, or the machine's cores where it has fewer). The whole `.ci/run` of 40665a4 run
+that way took 57 min 41 s wall and 204 CPU-minutes (12,135 s user, 112 s system), still over the 150 allowed, so the
+rest of the excess is the simulations' own cost (the non-overlap bench alone took 2,043 CPU-seconds).
