@@ -5,6 +5,11 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/gamut_rail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# At most four simulations at once, here and in the records: on the eight-core machine the function
+# bench at tt took 293 CPU-seconds alone, 281 to 299 four at once and about 475 eight at once
+# (doc/simulation.md), so eight at once cost about 1.6 times the CPU for little more throughput.
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
+
 include cosim/cosim.mk
 
 .PHONY: all sim test signoff gmid picks crossings light-rise model-corners logic flow clean
@@ -16,13 +21,9 @@ sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # unit tests, then every configuration in signoff/, whole.
-# At most four simulations at once: on the eight-core machine the function bench at tt took
-# 293 CPU-seconds alone, 281 to 299 four at once and about 475 eight at once (doc/simulation.md),
-# so eight at once cost about 1.6 times the CPU for little more throughput.
-TEST_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
 test: cosim layout
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(TEST_JOBS); done
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid --summary doc/gmid_tables.md
@@ -32,7 +33,6 @@ picks: cosim layout
 	$(PYTHON) tools/compare_picks.py --out doc/calibration_picks.md
 
 # records outside CI: each block's shortest bench at the crossings of the ranges, and the light rise
-JOBS ?= 4
 comma := ,
 CROSSINGS := ss_hot,ff_cold_low,ff_hot_low,ss_passives_fast,ff_passives_slow
 crossings: cosim layout

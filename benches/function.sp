@@ -49,7 +49,7 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 .ic v(xcore.t0)={vin} v(xcore.b0)={vin/2} v(xcore.t1)={0.5*vin-0.03} v(xcore.b1)=0
 .ic v(xcore.t2)={vin/2} v(xcore.b2)=0 v(xcore.t3)={1.5*vin-0.06} v(xcore.b3)={vin}
 
-.option reltol=1e-4
+.option reltol=1e-4 bypass=1
 .option klu
 .tran 2n 12u 0 20n
 .save v(main_src) v(period) v(target) v(vin) v(vout1) v(vout2) v(xcore.ph0) v(clk_logic) i(vmain) i(vclock) i(vdriver)

@@ -52,7 +52,7 @@ xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 
 * The logic's count and the comparator's decisions hang on this accuracy. KLU ran the
 * first 4 us in 181 s against 250 s without it.
-.option reltol=1e-4
+.option reltol=1e-4 bypass=1
 .option klu
 
 * With any XSPICE instance in the deck, ngspice replaces trtol (7) by xtrtol, whose default

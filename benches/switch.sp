@@ -62,9 +62,11 @@ xloads t0 t1 t2 t3 b0 b1 b2 b3 ph3 ph2 ph1 ph0
 * for one 1 us step, against 14 s with the default solver.
 .option reltol=1e-4
 
-* Each step runs two clock periods and reads the second, so that every bootstrap cap has been
-* recharged by its own off time. A plate sits 10 mV from the other terminal of its switch, and the
-* current is averaged over the last 25 ns of the switch's phase.
+* Each step runs one clock period from the operating point, where every switch is off and every
+* bootstrap cap is charged to vdd as its off time leaves it. Against reading the second of two
+* periods, the worst figures and curves agreed within 0.2% at tt, ss_cold and ff_hot, at about 60%
+* of the CPU time (doc/simulation.md). A plate sits 10 mV from the other terminal of its switch,
+* and the current is averaged over the last 25 ns of the switch's phase.
 .control
 set noaskquit
 set tin_worst = 0
@@ -96,58 +98,58 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   alter vbottom dc=$&level
   alter vvout1 dc=$&level
   alter vvout2 dc=$&level
-  tran 1n 1.02u 0 5n
+  tran 1n 0.52u 0 5n
   let half = v(vdd)[0]/2
-  meas tran current avg i(vt0) from=595n to=620n > /dev/null
+  meas tran current avg i(vt0) from=95n to=120n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tin_sum + r
   set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
-  meas tran current avg i(vb3) from=595n to=620n > /dev/null
+  meas tran current avg i(vb3) from=95n to=120n > /dev/null
   let r = 0.01/abs(current)
   let sum = $bin_sum + r
   set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
-  meas tran current avg i(vt1) from=720n to=745n > /dev/null
+  meas tran current avg i(vt1) from=220n to=245n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tin_sum + r
   set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
-  meas tran current avg i(vb0) from=720n to=745n > /dev/null
+  meas tran current avg i(vb0) from=220n to=245n > /dev/null
   let r = 0.01/abs(current)
   let sum = $bin_sum + r
   set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
-  meas tran current avg i(vt2) from=845n to=870n > /dev/null
+  meas tran current avg i(vt2) from=345n to=370n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tin_sum + r
   set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
-  meas tran current avg i(vb1) from=845n to=870n > /dev/null
+  meas tran current avg i(vb1) from=345n to=370n > /dev/null
   let r = 0.01/abs(current)
   let sum = $bin_sum + r
   set bin_sum = $&sum
   if r > $bin_worst
     set bin_worst = $&r
   end
-  meas tran current avg i(vt3) from=970n to=995n > /dev/null
+  meas tran current avg i(vt3) from=470n to=495n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tin_sum + r
   set tin_sum = $&sum
   if r > $tin_worst
     set tin_worst = $&r
   end
-  meas tran current avg i(vb2) from=970n to=995n > /dev/null
+  meas tran current avg i(vb2) from=470n to=495n > /dev/null
   let r = 0.01/abs(current)
   let sum = $bin_sum + r
   set bin_sum = $&sum
@@ -156,172 +158,172 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   end
 
   * turn-off: phase falls through half swing until the gate has passed the plate level
-  meas tran phase_fall when v(ph0)=$&half fall=1 td=500n > /dev/null
-  meas tran gate_off when v(g_tin_0)=$x fall=1 td=500n > /dev/null
+  meas tran phase_fall when v(ph0)=$&half fall=1 td=0n > /dev/null
+  meas tran gate_off when v(g_tin_0)=$x fall=1 td=0n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_bin_3)=$x fall=1 td=500n > /dev/null
+  meas tran gate_off when v(g_bin_3)=$x fall=1 td=0n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_tout1_3)=$x fall=1 td=500n > /dev/null
+  meas tran gate_off when v(g_tout1_3)=$x fall=1 td=0n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tout1_3)=$x rise=1 td=500n > /dev/null
+  meas tran gate_off when v(gb_tout1_3)=$x rise=1 td=0n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tin_0)=$x rise=1 td=500n > /dev/null
+  meas tran gate_off when v(gb_tin_0)=$x rise=1 td=0n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_bin_3)=$x rise=1 td=500n > /dev/null
+  meas tran gate_off when v(gb_bin_3)=$x rise=1 td=0n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran phase_fall when v(ph1)=$&half fall=1 td=625n > /dev/null
-  meas tran gate_off when v(g_tin_1)=$x fall=1 td=625n > /dev/null
+  meas tran phase_fall when v(ph1)=$&half fall=1 td=125n > /dev/null
+  meas tran gate_off when v(g_tin_1)=$x fall=1 td=125n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_bin_0)=$x fall=1 td=625n > /dev/null
+  meas tran gate_off when v(g_bin_0)=$x fall=1 td=125n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_tout1_0)=$x fall=1 td=625n > /dev/null
+  meas tran gate_off when v(g_tout1_0)=$x fall=1 td=125n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tout1_0)=$x rise=1 td=625n > /dev/null
+  meas tran gate_off when v(gb_tout1_0)=$x rise=1 td=125n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tin_1)=$x rise=1 td=625n > /dev/null
+  meas tran gate_off when v(gb_tin_1)=$x rise=1 td=125n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_bin_0)=$x rise=1 td=625n > /dev/null
+  meas tran gate_off when v(gb_bin_0)=$x rise=1 td=125n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran phase_fall when v(ph2)=$&half fall=1 td=750n > /dev/null
-  meas tran gate_off when v(g_tin_2)=$x fall=1 td=750n > /dev/null
+  meas tran phase_fall when v(ph2)=$&half fall=1 td=250n > /dev/null
+  meas tran gate_off when v(g_tin_2)=$x fall=1 td=250n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_bin_1)=$x fall=1 td=750n > /dev/null
+  meas tran gate_off when v(g_bin_1)=$x fall=1 td=250n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_tout1_1)=$x fall=1 td=750n > /dev/null
+  meas tran gate_off when v(g_tout1_1)=$x fall=1 td=250n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tout1_1)=$x rise=1 td=750n > /dev/null
+  meas tran gate_off when v(gb_tout1_1)=$x rise=1 td=250n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tin_2)=$x rise=1 td=750n > /dev/null
+  meas tran gate_off when v(gb_tin_2)=$x rise=1 td=250n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_bin_1)=$x rise=1 td=750n > /dev/null
+  meas tran gate_off when v(gb_bin_1)=$x rise=1 td=250n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran phase_fall when v(ph3)=$&half fall=1 td=875n > /dev/null
-  meas tran gate_off when v(g_tin_3)=$x fall=1 td=875n > /dev/null
+  meas tran phase_fall when v(ph3)=$&half fall=1 td=375n > /dev/null
+  meas tran gate_off when v(g_tin_3)=$x fall=1 td=375n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_bin_2)=$x fall=1 td=875n > /dev/null
+  meas tran gate_off when v(g_bin_2)=$x fall=1 td=375n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_tout1_2)=$x fall=1 td=875n > /dev/null
+  meas tran gate_off when v(g_tout1_2)=$x fall=1 td=375n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tout1_2)=$x rise=1 td=875n > /dev/null
+  meas tran gate_off when v(gb_tout1_2)=$x rise=1 td=375n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tin_3)=$x rise=1 td=875n > /dev/null
+  meas tran gate_off when v(gb_tin_3)=$x rise=1 td=375n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_bin_2)=$x rise=1 td=875n > /dev/null
+  meas tran gate_off when v(gb_bin_2)=$x rise=1 td=375n > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
 
   * turn-on of the plain gates, which sets the margin against the dead time
-  meas tran phase_rise when v(ph0)=$&half rise=1 td=500n > /dev/null
-  meas tran gate_on when v(g_tout1_3)=$x rise=1 td=500n > /dev/null
+  meas tran phase_rise when v(ph0)=$&half rise=1 td=0n > /dev/null
+  meas tran gate_on when v(g_tout1_3)=$x rise=1 td=0n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran gate_on when v(gb_tout1_3)=$x fall=1 td=500n > /dev/null
+  meas tran gate_on when v(gb_tout1_3)=$x fall=1 td=0n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran phase_rise when v(ph1)=$&half rise=1 td=625n > /dev/null
-  meas tran gate_on when v(g_tout1_0)=$x rise=1 td=625n > /dev/null
+  meas tran phase_rise when v(ph1)=$&half rise=1 td=125n > /dev/null
+  meas tran gate_on when v(g_tout1_0)=$x rise=1 td=125n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran gate_on when v(gb_tout1_0)=$x fall=1 td=625n > /dev/null
+  meas tran gate_on when v(gb_tout1_0)=$x fall=1 td=125n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran phase_rise when v(ph2)=$&half rise=1 td=750n > /dev/null
-  meas tran gate_on when v(g_tout1_1)=$x rise=1 td=750n > /dev/null
+  meas tran phase_rise when v(ph2)=$&half rise=1 td=250n > /dev/null
+  meas tran gate_on when v(g_tout1_1)=$x rise=1 td=250n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran gate_on when v(gb_tout1_1)=$x fall=1 td=750n > /dev/null
+  meas tran gate_on when v(gb_tout1_1)=$x fall=1 td=250n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran phase_rise when v(ph3)=$&half rise=1 td=875n > /dev/null
-  meas tran gate_on when v(g_tout1_2)=$x rise=1 td=875n > /dev/null
+  meas tran phase_rise when v(ph3)=$&half rise=1 td=375n > /dev/null
+  meas tran gate_on when v(g_tout1_2)=$x rise=1 td=375n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran gate_on when v(gb_tout1_2)=$x fall=1 td=875n > /dev/null
+  meas tran gate_on when v(gb_tout1_2)=$x fall=1 td=375n > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
@@ -400,29 +402,29 @@ foreach x 1.05 1.15 1.25 1.35 1.45 1.55 1.60
   alter vtop dc=$&level
   alter vvout2 dc=$&level
   alter vbottom dc=0.8
-  tran 1n 1.02u 0 5n
-  meas tran current avg i(vt3) from=595n to=620n > /dev/null
+  tran 1n 0.52u 0 5n
+  meas tran current avg i(vt3) from=95n to=120n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout1_sum + r
   set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
-  meas tran current avg i(vt0) from=720n to=745n > /dev/null
+  meas tran current avg i(vt0) from=220n to=245n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout1_sum + r
   set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
-  meas tran current avg i(vt1) from=845n to=870n > /dev/null
+  meas tran current avg i(vt1) from=345n to=370n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout1_sum + r
   set tout1_sum = $&sum
   if r > $tout1_worst
     set tout1_worst = $&r
   end
-  meas tran current avg i(vt2) from=970n to=995n > /dev/null
+  meas tran current avg i(vt2) from=470n to=495n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout1_sum + r
   set tout1_sum = $&sum
@@ -443,29 +445,29 @@ foreach x 0.25 0.35 0.45 0.55 0.65 0.75 0.80
   alter vtop dc=$&level
   alter vvout1 dc=$&level
   alter vbottom dc=0.8
-  tran 1n 1.02u 0 5n
-  meas tran current avg i(vt1) from=595n to=620n > /dev/null
+  tran 1n 0.52u 0 5n
+  meas tran current avg i(vt1) from=95n to=120n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout2_sum + r
   set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
-  meas tran current avg i(vt2) from=720n to=745n > /dev/null
+  meas tran current avg i(vt2) from=220n to=245n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout2_sum + r
   set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
-  meas tran current avg i(vt3) from=845n to=870n > /dev/null
+  meas tran current avg i(vt3) from=345n to=370n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout2_sum + r
   set tout2_sum = $&sum
   if r > $tout2_worst
     set tout2_worst = $&r
   end
-  meas tran current avg i(vt0) from=970n to=995n > /dev/null
+  meas tran current avg i(vt0) from=470n to=495n > /dev/null
   let r = 0.01/abs(current)
   let sum = $tout2_sum + r
   set tout2_sum = $&sum
@@ -486,29 +488,29 @@ foreach x 0.30 0.40 0.50
   alter vbottom dc=$&level
   alter vvout1 dc=$x
   alter vvout2 dc=$x
-  tran 1n 1.02u 0 5n
-  meas tran current avg i(vb0) from=595n to=620n > /dev/null
+  tran 1n 0.52u 0 5n
+  meas tran current avg i(vb0) from=95n to=120n > /dev/null
   let r = 0.01/abs(current)
   let sum = $ser_sum + r
   set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
-  meas tran current avg i(vb1) from=720n to=745n > /dev/null
+  meas tran current avg i(vb1) from=220n to=245n > /dev/null
   let r = 0.01/abs(current)
   let sum = $ser_sum + r
   set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
-  meas tran current avg i(vb2) from=845n to=870n > /dev/null
+  meas tran current avg i(vb2) from=345n to=370n > /dev/null
   let r = 0.01/abs(current)
   let sum = $ser_sum + r
   set ser_sum = $&sum
   if r > $ser_worst
     set ser_worst = $&r
   end
-  meas tran current avg i(vb3) from=970n to=995n > /dev/null
+  meas tran current avg i(vb3) from=470n to=495n > /dev/null
   let r = 0.01/abs(current)
   let sum = $ser_sum + r
   set ser_sum = $&sum
@@ -529,57 +531,57 @@ foreach x 0.00 0.05 0.10
   alter vtop dc=0.4
   alter vvout2 dc=0.4
   alter vvout1 dc=1.2
-  tran 1n 1.02u 0 5n
-  meas tran current avg i(vb2) from=595n to=620n > /dev/null
+  tran 1n 0.52u 0 5n
+  meas tran current avg i(vb2) from=95n to=120n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb1) from=595n to=620n > /dev/null
+  meas tran current avg i(vb1) from=95n to=120n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb3) from=720n to=745n > /dev/null
+  meas tran current avg i(vb3) from=220n to=245n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb2) from=720n to=745n > /dev/null
+  meas tran current avg i(vb2) from=220n to=245n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb0) from=845n to=870n > /dev/null
+  meas tran current avg i(vb0) from=345n to=370n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb3) from=845n to=870n > /dev/null
+  meas tran current avg i(vb3) from=345n to=370n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb1) from=970n to=995n > /dev/null
+  meas tran current avg i(vb1) from=470n to=495n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum
   if r > $bgnd_worst
     set bgnd_worst = $&r
   end
-  meas tran current avg i(vb0) from=970n to=995n > /dev/null
+  meas tran current avg i(vb0) from=470n to=495n > /dev/null
   let r = level/abs(current)
   let sum = $bgnd_sum + r
   set bgnd_sum = $&sum

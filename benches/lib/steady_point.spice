@@ -36,7 +36,7 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
 * Decisions and counts hang on this accuracy (the ff_hot miscount and the comparator's
 * trip both moved at the default reltol). KLU is faster here with the same figures.
-.option reltol=1e-4
+.option reltol=1e-4 bypass=1
 .option klu
 
 .save v(vin) v(vout1) v(vout2) v(above) v(xcore.strobe) i(vpv) i(vload1) i(vload2) i(vmain)
