@@ -49,6 +49,8 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 .ic v(xcore.t0)={vin} v(xcore.b0)={vin/2} v(xcore.t1)={0.5*vin-0.03} v(xcore.b1)=0
 .ic v(xcore.t2)={vin/2} v(xcore.b2)=0 v(xcore.t3)={1.5*vin-0.06} v(xcore.b3)={vin}
 
+* Device bypass (ngspice reuses a device whose terminals moved less than the tolerances) took the
+* run at tt from 339 to 276 CPU-seconds with the same margin (doc/simulation.md).
 .option reltol=1e-4 bypass=1
 .option klu
 .tran 2n 12u 0 20n

@@ -75,6 +75,8 @@ xloads
 .ic v(t2)={vin*(1 + mode_level)/2} v(b2)=0 v(t3)={vout1_start} v(b3)={vin}
 .ic v(xclock.xfa.s1)={vdd} v(xclock.xfb.s1)=0
 
+* Device bypass moved single gaps by up to 0.13 ns and the smallest of the 60 by 0.02 ns
+* (doc/simulation.md).
 .option klu reltol=1e-4 bypass=1
 .tran 5n 0.575u 0 1n
 

@@ -31,6 +31,7 @@ xload above 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
 * The default reltol resolves the latch's small start-up imbalance so poorly that single
 * decisions came out wrong by tens of mV, so the bench tightens it.
+* Device bypass moved the sigma of the 40 samples from 6.487 to 6.434 mV (doc/simulation.md).
 .option reltol=1e-4 bypass=1
 .option klu
 .tran 2n 44u 0 20n

@@ -52,6 +52,8 @@ xdone done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 
 * The logic's count and the comparator's decisions hang on this accuracy. KLU ran the
 * first 4 us in 181 s against 250 s without it.
+* Device bypass left the ready time at tt unchanged to the nanosecond and moved ff_hot's by
+* 0.13 us (doc/simulation.md).
 .option reltol=1e-4 bypass=1
 .option klu
 

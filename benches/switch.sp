@@ -59,8 +59,9 @@ xloads t0 t1 t2 t3 b0 b1 b2 b3 ph3 ph2 ph1 ph0
 + g_bgnd_0 g_bgnd_1 g_bgnd_2 g_bgnd_3 0 wire_loads
 
 * No KLU here: with the zero-volt current probes and the extracted stage it took minutes
-* for one 1 us step, against 14 s with the default solver.
-.option reltol=1e-4
+* for one 1 us step, against 14 s with the default solver. Device bypass moved no resistance
+* by more than 0.15% at any corner (doc/simulation.md).
+.option reltol=1e-4 bypass=1
 
 * Each step runs one clock period from the operating point, where every switch is off and every
 * bootstrap cap is charged to vdd as its off time leaves it. Against reading the second of two

@@ -167,7 +167,8 @@ test or run that covers it now. A second reading of the plan added the case at t
        bgnd is 10 um. Met at tt (1.948 V) and ss_cold (1.746 V), missed at ff_hot (2.125 V), where the gates sit at
        the limit and the bottom plates dip below ground in every cycle. The row is on the pending list.
      - The project's row ``oxide_stress`` (restart 0, every corner), and the planted fault
-       ``bootstrap_reference_vin``.
+       ``bootstrap_reference_vin``, aimed at ``oxide_stress_typical``, the same figure at tt, where the row
+       holds.
    * - 22
      - Re-enable after a High pick at Vin 0.65 V, ff_hot: every capacitor holds about Vin and the ring restarts
        in a Normal phase whose series pair sees twice Vin across Vin, so a bottom plate is driven to -0.18 V and the

@@ -36,6 +36,7 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
 * Decisions and counts hang on this accuracy (the ff_hot miscount and the comparator's
 * trip both moved at the default reltol). KLU is faster here with the same figures.
+* Device bypass moved efficiency by at most 0.1 points and Vout1 by at most 2.6 mV (doc/simulation.md).
 .option reltol=1e-4 bypass=1
 .option klu
 

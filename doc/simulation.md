@@ -164,3 +164,51 @@ three corners). Eight simulations at once cost about 1.6 times the CPU of four f
 `make test` gives signoff at most four cores (`-j`, or the machine's cores where it has fewer). The whole `.ci/run` of 40665a4 run
 that way took 57 min 41 s wall and 204 CPU-minutes (12,135 s user, 112 s system), still over the 150 allowed, so the
 rest of the excess is the simulations' own cost (the non-overlap bench alone took 2,043 CPU-seconds).
+
+## Device bypass, a one-period switch bench and faults at the typical corner
+
+ngspice's option `bypass=1` (off by default) reuses a device's last evaluation when its terminal voltages have moved
+less than the convergence tolerances. Most of a whole-core run's time is device evaluation: in a non-overlap run at
+tt, 15.1 of 20.7 s of transient analysis went to loading the matrix, against 2.5 s to factoring it (ngspice's
+rusage). Runs with and without it, `signoff sim` on the circuit of 56567fc (extracted stage):
+
+| Bench | Corner | Without bypass | With bypass | CPU-seconds without / with |
+|---|---|---|---|---|
+| function | tt | margin 141.55 mV, 9.3604 uW | margin 141.55 mV, 9.3531 uW | 339 / 276 (both runs at once, beside two switch runs) |
+| nonoverlap, no mismatch | tt | 4.775 ns | 4.846 ns | 46.8 / 39.1 (each with one other run) |
+| nonoverlap, no mismatch | ff_hot | 3.8125 ns | 3.8261 ns | |
+| startup | tt | 28.14856 us | 28.14856 us | |
+| stress, restart 0 | tt | 1.9476 V | 1.9373 V | |
+| stress, restart 0 | ff_hot | 2.1246 V | 2.1179 V | |
+
+The stress bench read 10 mV lower with bypass, on the side that flatters a maximum, so it runs without it. The
+function, startup, steady (and so the model's agreement run), offset, non-overlap and switch decks use it. The whole
+run of a88969f (below) against that of 40665a4, which had neither bypass nor the one-period switch bench: every
+function margin within 0.01 mV; startup 28.149 us at tt and ss_cold both times, 29.898 against 30.023 us at ff_hot;
+Vout1 in the steady bench within 2.6 mV (ff_hot, Vin 0.6 V) and efficiency within 0.1 points; digital power 9.353
+against 9.360 uW; comparator offset sigma 6.434 against 6.487 mV; single non-overlap gaps within 0.13 ns and the
+smallest of the 60 3.3317 against 3.3145 ns; model agreement 3.94 to 5.38 mV against 4.48 to 5.51 mV (the model's
+switch curves and its transistor run both changed). The switch bench with bypass, against the same bench without
+it in the run of a88969f: every resistance within 0.15%, the worst figures equal (984.49, 2188.0 and 467.96 Ohm).
+
+The switch bench ran two clock periods at each point and read the second. At the operating point every switch is
+off and every bootstrap capacitor holds vdd, as its off time leaves it (the charge device pulls the boost node to
+vdd while the gate is low, and the base device holds the base at vss), so one period from the operating point
+reads the same: against the two-period runs of 40665a4, the worst resistances were equal at all three corners and
+every point of the curves agreed within 0.2% (bin at 0.80 V, ss_cold). The one-period runs took 182 to 192
+CPU-seconds a corner; a two-period run at tt, beside the one-period run at tt, took 335. The model bench runs the same deck at reltol 1e-3.
+
+Each [[fault]] simulates its row alone at the row's corners. The bootstrap capacitor fault was aimed at
+switch_resistance and ran the switch bench at three corners (1,424 CPU-seconds in the run of 40665a4), and the two
+stress faults ran six stress runs each (about 775 s each) only to learn that oxide_stress fails without them at
+ff_hot. The configuration now holds the same two figures at the typical corner as rows of their own,
+switch_resistance_typical and oxide_stress_typical, as the specification does for function, and the three faults aim
+there. switch_resistance_typical caught the capacitor fault at 35.3 kOhm, and oxide_stress_typical caught the
+reference fault at 1.986 V (restart 0), which oxide_stress could not while it misses at ff_hot. The wrong-plate fault
+stays a listed miss at 1.978 V.
+
+Tried on the non-overlap bench and left out: reltol 1e-3 (all 60 runs took 1,679 against 2,043 CPU-seconds, but the
+smallest gap read 2.767 against 3.31 ns), a largest step of 2 or 5 ns instead of 1 ns (4% and 12% fewer Newton
+iterations, gaps moved by up to 0.1 ns), the Gear method (34% more iterations) and abstol 1e-10 (no fewer
+iterations). In the steady bench a window right after the strobe stops (8.2 to 10.2 us instead of 10 to 12 us)
+read efficiency 3.3 points lower at ff_hot and 1.2 lower at tt, so the window keeps its 1.9 us after the strobe.
