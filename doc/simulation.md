@@ -196,7 +196,8 @@ off and every bootstrap capacitor holds vdd, as its off time leaves it (the char
 vdd while the gate is low, and the base device holds the base at vss), so one period from the operating point
 reads the same: against the two-period runs of 40665a4, the worst resistances were equal at all three corners and
 every point of the curves agreed within 0.2% (bin at 0.80 V, ss_cold). The one-period runs took 182 to 192
-CPU-seconds a corner; a two-period run at tt, beside the one-period run at tt, took 335. The model bench runs the same deck at reltol 1e-3.
+CPU-seconds a corner; a two-period run at tt, beside the one-period run at tt, took 335. The model
+bench runs the same deck at reltol 1e-3.
 
 Each [[fault]] simulates its row alone at the row's corners. The bootstrap capacitor fault was aimed at
 switch_resistance and ran the switch bench at three corners (1,424 CPU-seconds in the run of 40665a4), and the two
