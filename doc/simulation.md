@@ -213,3 +213,16 @@ smallest gap read 2.767 against 3.31 ns), a largest step of 2 or 5 ns instead of
 iterations, gaps moved by up to 0.1 ns), the Gear method (34% more iterations) and abstol 1e-10 (no fewer
 iterations). In the steady bench a window right after the strobe stops (8.2 to 10.2 us instead of 10 to 12 us)
 read efficiency 3.3 points lower at ff_hot and 1.2 lower at tt, so the window keeps its 1.9 us after the strobe.
+
+The model bench with device bypass in the switch deck (`signoff sim signoff/gamut_rail.toml model --corner tt`, on
+e834836): model_agreement 5.384 mV and comparator_trip 0.806 mV at tt, as in the run of a88969f without it.
+
+### How far CPU time on this machine can be trusted
+
+CPU time here moves with the machine more than with the work. The non-overlap deck of one mismatch sample (tt,
+sample 1, the deck that `signoff sim ... nonoverlap --corner tt` writes, 1,343 accepted timepoints a mode) took
+17.3 to 36.1 CPU-seconds alone within one hour of this session, the same deck each time. Run one, two and four at
+once, in turns, it took 25.6 to 31.3 s alone, 24.1 to 30.0 s two at once and 29.2 to 36.8 s four at once, so at
+four or fewer the number at once is lost in that spread, and no hardware counter can be read on this machine
+(`perf stat` reports instructions and cycles as not supported). Each whole-run figure below therefore comes with
+the time of that deck alone, taken just before and just after the run.
