@@ -1,5 +1,55 @@
 # Sign-off table
 
+## Whole .ci/run of commit 89ed46c
+
+Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit
+89ed46c, with an empty HOME, at most four simulations at once and nothing else running. Whole-core rows simulate the
+extracted power stage with the other blocks as schematics. It was green and printed SIGNOFF OPEN for both
+configurations, because everything that failed is on the pending list: oxide_stress misses at ff_hot, the
+wrong-plate fault is a listed miss, and the stage's row is held until the other blocks are drawn. The other four
+faults were caught: the bootstrap capacitor by switch_resistance_typical (35,277 Ohm), the bootstrap reference on
+vin by oxide_stress_typical (1.98622 V, restart 0), the router by function_typical (-34.07 mV) and the logic fault by
+logic_bench (135 failures). The run took 51 min 15 s wall and 191.3 CPU-minutes (11,366 s user, 114 s system),
+over the 150 CPU-minutes allowed. One non-overlap deck alone (tt, sample 1) took 21.4 and 27.9 CPU-seconds just
+before the run and 27.1 and 27.3 just after, against 17.3 at the fastest seen in this session
+(`doc/simulation.md`, cost of a CI run).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Both outputs inside their windows, Normal at 2 MHz, Vin 0.8 V, typical (whole core, transistors) | at least 0 | 141.55 | mV | tt | 141.55 | 141.55 | met on the schematic |
+| Both outputs inside their windows, Normal at 2 MHz, Vin 0.8 V, every corner (whole core, transistors) | at least 0 | 139.84 | mV | ss_cold | 139.84 | 142.29 | met on the schematic |
+| From discharged outputs at Vin 0.8 V, done is high and Vout1 holds above 0.95 V (whole circuit, transistors) | at most 50 | 29.898 | us | ff_hot | 28.149 | 29.898 | met on the schematic |
+| Vout1 lowest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at least 0.95 | 1.1354 | V | ff_hot vin=0.6 | 1.1354 | 1.4675 | met on the schematic |
+| Vout1 highest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at most 1.6 | 1.4751 | V | ff_hot vin=1.0 | 1.1463 | 1.4751 | met on the schematic |
+| Vout2 lowest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at least 0.25 | 0.36764 | V | ss_cold vin=0.8 | 0.36764 | 0.57768 | met on the schematic |
+| Vout2 highest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at most 0.8 | 0.58616 | V | ss_cold vin=0.6 | 0.37569 | 0.58616 | met on the schematic |
+| Output power over PV-terminal plus digital-supply power at Vin 0.8 V (transistors, extracted) | at least 50 | 60.25 | % | ff_hot vin=0.8 | 60.25 | 77.25 | met on the schematic |
+| Vout1 ripple, peak to peak, at Vin 0.6, 0.8 and 1.0 V (transistors, extracted) | at most 50 | 10.88 | mV | ff_hot vin=0.6 | 7.103 | 10.88 | met on the schematic |
+| Digital-supply power with 2 MHz switching (transistors) | at most 10 | 9.3531 | uW | tt | 9.3531 | 9.3531 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, sigma of 40 fixed-seed mismatch samples (transistors) | at most 10 | 6.4336 | mV | tt, sigma of 40 samples | 6.4336 | 6.4336 | met on the schematic |
+| Model against transistors, average steady-state Vout1 at Vin 0.8 V (model) | at most 20 | 5.3837 | mV | tt | 3.9377 | 5.3837 | met on the schematic |
+| Efficiency at Vin 0.8 V, typical (transistors, extracted) | at least 65 | 73.9 | % | tt vin=0.8 | 73.9 | 73.9 | met on the schematic (stretch) |
+| Vin steps of 10 mV from 0.6 to 1.0 V where the calibrated outputs leave their windows (model) | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic (stretch) |
+| Self-checking cocotb bench of the calibration logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs still unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup and hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.7796 | ns | tt | 0.7796 | 0.7796 | met |
+| Worst setup and hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.2134 | ns | tt | 0.2134 | 0.2134 | met |
+| Violations left after detailed routing of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Largest gate-to-source or gate-to-drain voltage of any power-stage or bootstrap device over the 1 us of enable low and 2 us after enable rises, from discharged outputs at Vin 1.0 V (restart 0) and from a High pick at Vin 0.65 V (restart 1), every corner; the limit is the digital supply's maximum | at most 1.98 | 2.1246 | V | ff_hot restart=0 | 1.6974 | 2.1246 | missed on the schematic |
+| oxide_stress at the typical corner, both cases | at most 1.98 | 1.9476 | V | tt restart=0 | 1.8674 | 1.9476 | met on the schematic |
+| Worst on-resistance of any power-stage switch with its driver, over its node range | at most 3000 | 2188 | Ohm | ss_cold | 467.96 | 2188 | met on the schematic |
+| switch_resistance at the typical corner | at most 3000 | 984.49 | Ohm | tt | 984.49 | 984.49 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, no mismatch, at every corner, so that calibration can still see 'below' when slow and cold | at least -30, at most 30 | 4.8054 | mV | ff_hot | -0.15246 | 4.8054 | met on the schematic |
+| Worst period error of ph0 and the logic clock inside the core, every corner; a miscount moves a period by a whole 125 ns input clock | at most 5 | 0.09 | ns | tt | 0.04 | 0.09 | met on the schematic |
+| Shortest gap between one power switch turning off and the next turning on at the same plate, each switch at its own threshold, Normal and High at 2 MHz, 20 fixed-seed mismatch samples at every corner (transistors) | at least 1 | 3.3317 | ns | ff_hot sample 11 | 3.3317 | 7.8871 | met on the schematic |
+
+The stage's own configuration, signoff/power_stage.toml, in the same run (DRC, LVS, pex and its layout fault
+passed):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output power over PV-terminal plus digital-supply power at Vin 0.8 V, extracted power stage | at least 50 | 60.24 | % | ff_hot vin=0.8 | 60.24 | 77.26 | met on the schematic |
+
 ## Whole .ci/run of commit 40665a4
 
 Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit

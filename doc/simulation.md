@@ -226,3 +226,22 @@ once, in turns, it took 25.6 to 31.3 s alone, 24.1 to 30.0 s two at once and 29.
 four or fewer the number at once is lost in that spread, and no hardware counter can be read on this machine
 (`perf stat` reports instructions and cycles as not supported). Each whole-run figure below therefore comes with
 the time of that deck alone, taken just before and just after the run.
+
+### The whole run of 89ed46c
+
+The whole `.ci/run` of 89ed46c on a clean clone (device bypass in six decks, the one-period switch bench, the faults
+at the typical corner), with an empty HOME, at most four simulations at once and nothing else running: green, 51 min
+15 s wall and 191.3 CPU-minutes (11,366 s user, 114 s system). The lone non-overlap deck above took 21.4 and 27.9
+CPU-seconds just before it and 27.1 and 27.3 just after. Its parts, as the run folders' times read (seconds, which at
+four at once stand for CPU-seconds): nonoverlap 2,442 (60 runs), startup 1,947, steady 1,909, model 1,037, function
+878, stress 677, the stage configuration's steady 602, switch 572, offset 323, flow 55, logic 10, and the faults
+1,022 (router 365, bootstrap reference 249, wrong plate 241, bootstrap capacitor 159, logic 8). The run of a88969f
+took 188.6 CPU-minutes by the same measure, and that of 40665a4 204.
+
+Against 40665a4 the work itself shrank: the faults from about 3,300 to 1,022 CPU-seconds and the switch bench from
+1,424 to 572, and the function bench by a fifth in a run beside others. The benches that did not change (stress,
+nonoverlap, the stage's steady) took 15 to 25% more than in the run of 40665a4, which is the machine. At the speed of
+the fastest lone run seen here (17.3 s for the deck above) the same work would take about 122 CPU-minutes, and at that
+of the run's own neighbourhood (27 s) it took 191. The rest of the cost is the circuit: every whole-core bench runs
+the driver's 446 transistors at three corners, and no bench has a cut left that keeps its figure and what it covers
+(the ones tried and left out are listed above).
