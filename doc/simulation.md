@@ -243,5 +243,7 @@ Against 40665a4 the work itself shrank: the faults from about 3,300 to 1,022 CPU
 nonoverlap, the stage's steady) took 15 to 25% more than in the run of 40665a4, which is the machine. At the speed of
 the fastest lone run seen here (17.3 s for the deck above) the same work would take about 122 CPU-minutes, and at that
 of the run's own neighbourhood (27 s) it took 191. The rest of the cost is the circuit: every whole-core bench runs
-the driver's 446 transistors at three corners, and no bench has a cut left that keeps its figure and what it covers
-(the ones tried and left out are listed above).
+the driver's 446 transistors at three corners. The cuts tried beyond those that went in moved a figure (listed above)
+or would drop what a bench covers: stopping the offset bench at its trip would save about half of its 323 s but
+lose its reading of above 5.5 us after the strobe stops, over the 40 mismatch samples, which the design review's
+finding on the stale latch cites.
