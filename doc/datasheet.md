@@ -1,6 +1,6 @@
 # gamut-rail datasheet
 
-gamut-rail is a dual-output switched-capacitor supply for a sensor chip that runs from an on-chip photovoltaic stack, on SKY130. It takes the stack's terminal, 0.6 to 1.0 V, and makes Vout1 (1.05 to 1.47 V at 10 uA) and Vout2 (0.33 to 0.70 V at 5 uA) from one power stage of four 100 pF MIM capacitors. Those ranges are the model's over Vin at the three corners, ripple included. The transistors give 1.14 to 1.48 V and 0.37 to 0.58 V at Vin 0.6, 0.8 and 1.0 V. At enable a small state machine picks the conversion mode and the lowest switching frequency that keeps Vout1 above 1.05 V, raises done and stops its own clock. After that the converter runs open loop at the picked setting.
+gamut-rail is a dual-output switched-capacitor supply for a sensor chip that runs from an on-chip photovoltaic stack, on SKY130. It takes the stack's terminal, 0.6 to 1.0 V, and makes Vout1 (1.05 to 1.47 V at 10 uA) and Vout2 (0.33 to 0.69 V at 5 uA) from one power stage of four 100 pF MIM capacitors. Those ranges are the model's over Vin at the three corners, ripple included. The transistors give 1.14 to 1.48 V and 0.37 to 0.59 V at Vin 0.6, 0.8 and 1.0 V (steady bench, CI run of 89ed46c). At enable a small state machine picks the conversion mode and the lowest switching frequency that keeps Vout1 above 1.05 V, raises done and stops its own clock. After that the converter runs open loop at the picked setting.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted stage" means the power stage as drawn and extracted (capacitance only) with the other blocks as schematics and estimated wire loads between them.
 
@@ -44,67 +44,70 @@ After enable the logic runs Normal at 2 MHz and strobes the comparator every 0.5
 | Vin | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.60 to 0.71 V | High 0.5 MHz | High 0.5 MHz | High 0.5 MHz |
-| 0.72 V | Normal 1 MHz | High 0.5 MHz | Normal 1 MHz |
+| 0.72 V | Normal 1 MHz | Normal 2 MHz | Normal 1 MHz |
 | 0.73 V | Normal 0.5 MHz | Normal 1 MHz | Normal 0.5 MHz |
 | 0.74 to 1.00 V | Normal 0.5 MHz | Normal 0.5 MHz | Normal 0.5 MHz |
 
-The transistors pick the same at Vin 0.6, 0.8 and 1.0 V at every corner, both in the steady bench and with the logic in the loop (`doc/calibration_picks.md`). Efficiency is lowest where the rule keeps 1 MHz, just above the Vin where Normal first holds: 65.5% at tt and 53.9% at ff_hot at Vin 0.72 V in the model. In High mode the model reads 1 to 3.5 points above the transistors (75.9% against 73.0% at tt and Vin 0.6 V), while at Vin 0.8 and 1.0 V it agrees within a point.
+The transistors pick the same at Vin 0.6, 0.8 and 1.0 V at every corner, both in the steady bench and with the logic in the loop (`doc/calibration_picks.md`). Efficiency is lowest just above the Vin where Normal first holds, where the rule keeps 2 or 1 MHz: 63.5% at tt, 54.0% at ss_cold and 51.4% at ff_hot at Vin 0.72 V in the model. In High mode the model reads 1.1 to 3.6 points above the transistors (74.1% against 71.35% at tt and Vin 0.6 V, steady bench in the CI run of 89ed46c), while at Vin 0.8 and 1.0 V it agrees within 0.6 points. The corner files were made by `make model-corners` on commit 89ed46c.
 
 ![Outputs and efficiency against Vin](datasheet/outputs_vs_vin.png)
 
-*Outputs and efficiency at the calibrated setting against Vin. Lines: the model at each corner, from its corner files (`make model-corners`). Points: the steady bench (transistors, extracted stage) in the CI run of 7ab61bc. Drawn by `tools/datasheet_plots.py`.*
+*Outputs and efficiency at the calibrated setting against Vin. Lines: the model at each corner, from its corner files (`make model-corners`). Points: the steady bench (transistors, extracted stage) in the CI run of 89ed46c. Drawn by `tools/datasheet_plots.py`.*
 
 ## Specification
 
-Every row of the specification and the project's own rows, from the whole `.ci/run` on a clean clone of commit 7ab61bc (`doc/results.md` has signoff's own table). signoff prints these rows as met on the schematic, because the blocks other than the power stage are not drawn. The driver has changed since that run, for the stress at enable. On the current driver the function bench gives 9.36 uW of digital power at tt (signoff sim, schematic, extracted stage), and the power_stage configuration's steady bench gives efficiency of 73.98% at tt, 77.25% at ss_cold and 60.33% at ff_hot at Vin 0.8 V. The rest of this table was not rerun on it.
+Every row of the specification and the project's own rows, from the whole `.ci/run` on a clean clone of commit 89ed46c (`doc/results.md` has signoff's own table). signoff prints these rows as met on the schematic, because the blocks other than the power stage are not drawn.
 
 | Row | Limit | Figure | Worst corner | Margin | Source |
 |---|---|---|---|---|---|
-| function_typical, both outputs in their windows, Normal 2 MHz, Vin 0.8 V | at least 0 mV | 139.6 mV | tt | 139.6 mV | transistors, extracted stage |
-| function_corners, the same at every corner | at least 0 mV | 137.5 mV | ss_cold | 137.5 mV | transistors, extracted stage |
-| startup_time, Vin 0.8 V | at most 50 us | 31.5 us | ff_hot | 18.5 us | whole circuit with the logic, extracted stage |
-| vout1_low, Vin 0.6, 0.8 and 1.0 V | at least 0.95 V | 1.136 V | ff_hot, Vin 0.6 V | 186 mV | transistors, extracted stage |
+| function_typical, both outputs in their windows, Normal 2 MHz, Vin 0.8 V | at least 0 mV | 141.6 mV | tt | 141.6 mV | transistors, extracted stage |
+| function_corners, the same at every corner | at least 0 mV | 139.8 mV | ss_cold | 139.8 mV | transistors, extracted stage |
+| startup_time, Vin 0.8 V | at most 50 us | 29.9 us | ff_hot | 20.1 us | whole circuit with the logic, extracted stage |
+| vout1_low, Vin 0.6, 0.8 and 1.0 V | at least 0.95 V | 1.135 V | ff_hot, Vin 0.6 V | 185 mV | transistors, extracted stage |
 | vout1_high | at most 1.60 V | 1.475 V | ff_hot, Vin 1.0 V | 125 mV | transistors, extracted stage |
-| vout2_low | at least 0.25 V | 0.367 V | ss_cold, Vin 0.8 V | 117 mV | transistors, extracted stage |
-| vout2_high | at most 0.80 V | 0.583 V | ss_cold, Vin 0.6 V | 217 mV | transistors, extracted stage |
-| efficiency, Vin 0.8 V | at least 50% | 62.3% | ff_hot | 12.3 points | transistors, extracted stage |
-| ripple on Vout1 | at most 50 mV | 10.8 mV | ff_hot, Vin 0.6 V | 39.2 mV | transistors, extracted stage |
-| digital_power, 2 MHz | at most 10 uW | 8.13 uW | tt | 1.87 uW | transistors (schematic blocks) |
-| comparator_offset, sigma of 40 samples | at most 10 mV | 6.49 mV | tt | 3.51 mV | schematic |
-| model_agreement, Vout1 at Vin 0.8 V | at most 20 mV | 4.47 mV | tt | 15.5 mV | model against transistors, extracted stage |
-| efficiency_stretch (stretch) | at least 65% | 75.3% | tt | 10.3 points | transistors, extracted stage |
+| vout2_low | at least 0.25 V | 0.368 V | ss_cold, Vin 0.8 V | 118 mV | transistors, extracted stage |
+| vout2_high | at most 0.80 V | 0.586 V | ss_cold, Vin 0.6 V | 214 mV | transistors, extracted stage |
+| efficiency, Vin 0.8 V | at least 50% | 60.25% | ff_hot | 10.25 points | transistors, extracted stage |
+| ripple on Vout1 | at most 50 mV | 10.9 mV | ff_hot, Vin 0.6 V | 39.1 mV | transistors, extracted stage |
+| digital_power, 2 MHz | at most 10 uW | 9.35 uW | tt | 0.65 uW | transistors (schematic blocks) |
+| comparator_offset, sigma of 40 samples | at most 10 mV | 6.43 mV | tt | 3.57 mV | schematic |
+| model_agreement, Vout1 at Vin 0.8 V | at most 20 mV | 5.38 mV | tt | 14.6 mV | model against transistors, extracted stage |
+| efficiency_stretch (stretch) | at least 65% | 73.9% | tt | 8.9 points | transistors, extracted stage |
 | calibration_window_stretch (stretch) | 0 steps | 0 steps | every corner | met | model |
 | logic_bench | 0 failures | 0 of 152 cases | one run | met | RTL in Icarus, model around it |
 | logic_reset | 0 outputs | 0 | one run | met | RTL in Icarus |
 | flow_slack_slow | at least 0 ns | 0.780 ns | ss_100C_1v60 | 0.780 ns | routed logic, 5% derate |
 | flow_slack_fast | at least 0 ns | 0.213 ns | ff_n40C_1v95 | 0.213 ns | routed logic, 5% derate |
 | flow_route | 0 violations | 0 | one run | met | detailed router |
+| oxide_stress (own row), the first 2 us after enable | at most 1.98 V | 2.125 V | ff_hot, from discharged outputs | missed by 0.145 V; on the pending list | transistors, extracted stage |
+| oxide_stress_typical (own row), the same at tt | at most 1.98 V | 1.948 V | tt, from discharged outputs | 32 mV | transistors, extracted stage |
 | switch_resistance (own row) | at most 3 kOhm | 2.19 kOhm | ss_cold | 0.81 kOhm | transistors, extracted stage |
+| switch_resistance_typical (own row) | at most 3 kOhm | 0.98 kOhm | tt | 2.02 kOhm | transistors, extracted stage |
 | comparator_trip (own row) | within 30 mV of 1.05 V | 4.8 mV | ff_hot | 25.2 mV | schematic |
-| clock_count (own row) | at most 5 ns | 0.08 ns | tt | 4.92 ns | transistors inside the core |
-| nonoverlap (own row), 20 samples a corner | at least 1 ns | 3.26 ns | ff_hot | 2.26 ns | transistors, extracted stage |
-| stage_efficiency (power stage) | at least 50% | 62.3% | ff_hot | 12.3 points | transistors, extracted stage; held open by signoff until the other blocks are drawn |
+| clock_count (own row) | at most 5 ns | 0.09 ns | tt | 4.91 ns | transistors inside the core |
+| nonoverlap (own row), 20 samples a corner | at least 1 ns | 3.33 ns | ff_hot | 2.33 ns | transistors, extracted stage |
+| stage_efficiency (power stage) | at least 50% | 60.24% | ff_hot | 10.24 points | transistors, extracted stage; held open by signoff until the other blocks are drawn |
 
 ## Losses at Vin 0.8 V
 
-From the model at its pick, Normal 0.5 MHz, at each corner (model bench in `make model-corners`, parameters from block benches on the extracted stage). Transistor efficiency from the steady bench in the CI run of 7ab61bc.
+From the model at its pick, Normal 0.5 MHz, at each corner (model bench in `make model-corners` on commit 89ed46c, parameters from block benches on the extracted stage). Transistor efficiency from the steady bench in the CI run of 89ed46c.
 
 | Power (uW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| output power | 13.46 | 13.38 | 13.53 |
-| conduction | 0.55 | 0.63 | 0.48 |
-| bottom plate and junctions | 0.80 | 0.80 | 0.79 |
+| output power | 13.47 | 13.39 | 13.53 |
+| conduction | 0.54 | 0.62 | 0.48 |
+| bottom plate and junctions | 0.81 | 0.81 | 0.80 |
 | divider | 0.34 | 0.29 | 0.40 |
-| gate drive | 1.45 | 1.12 | 4.02 |
+| gate drive | 1.74 | 1.35 | 4.79 |
 | clock generator | 1.29 | 0.95 | 2.19 |
 | comparator, strobe stopped | 0.01 | 0.01 | 0.06 |
-| supplied from Vin and vdd | 17.89 | 17.18 | 21.47 |
-| efficiency, model | 75.3% | 77.9% | 63.0% |
-| efficiency, transistors | 75.3% | 78.3% | 62.3% |
-| Vout1 and Vout2, model | 1.160, 0.372 V | 1.154, 0.368 V | 1.166, 0.375 V |
+| supplied from Vin and vdd | 18.19 | 17.41 | 22.25 |
+| efficiency, model | 74.0% | 76.9% | 60.8% |
+| efficiency, transistors | 73.9% | 77.25% | 60.25% |
+| Vout1 and Vout2, model | 1.160, 0.373 V | 1.154, 0.369 V | 1.166, 0.375 V |
 | Vout1 ripple, model | 10.2 mV | 10.5 mV | 10.1 mV |
 
-Conduction is the charge-sharing and switch loss of the network, and bottom plate and junctions the charge of the plates' capacitance to ground. Gate drive includes about 2.2 uW of leakage at ff_hot, which is why the efficiency falls there. The calibration logic is not in these figures. Its power from the flow is 3.6 uW at 2 MHz during calibration (tt Liberty, 0.1 toggles a cycle on every net) and 0.7 nW after done, when its clock is stopped. digital_power (8.13 uW at tt) counts the transistor blocks only.
+Conduction is the charge-sharing and switch loss of the network, and bottom plate and junctions the charge of the plates' capacitance to ground. Gate drive includes about 2.6 uW of static power at ff_hot (the driver's fit of power against frequency in the model bench, mostly leakage), which is why the efficiency falls there. The calibration logic is not in these figures. Its power from the flow is 3.6 uW at 2 MHz during calibration (tt Liberty, 0.1 toggles a cycle on every net) and 0.7 nW after done, when its clock is stopped. digital_power (9.35 uW at tt) counts the transistor blocks only.
 
 ## Output impedance
 
@@ -112,14 +115,14 @@ From the model at Vin 0.8 V, Normal 0.5 MHz. The slow-switching limit has the sw
 
 | Ohm | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| output impedance, Vout1 / Vout2 | 3337 / 3072 | 3923 / 3465 | 2851 / 2763 |
+| output impedance, Vout1 / Vout2 | 3335 / 2901 | 3919 / 3272 | 2850 / 2601 |
 | slow-switching limit, Vout1 / Vout2 | 2768 / 2769 | 3109 / 3110 | 2481 / 2481 |
-| fast-switching limit, Vout1 / Vout2 | 1206 / 835 | 1607 / 1009 | 902 / 763 |
-| settling time constant of the outputs | 1.19 us | 1.19 us | 1.19 us |
+| fast-switching limit, Vout1 / Vout2 | 1122 / 460 | 1505 / 586 | 829 / 408 |
+| settling time constant of the outputs | 1.19 us | 1.18 us | 1.19 us |
 
 The two limits do not simply add. At every corner the output impedance lies between the larger limit and their
 sum, as expected where the charge transfer of each phase is largely but not wholly complete. The model's ripple is
-above the transistors' (7.4 to 7.9 mV at Vin 0.8 V in the steady bench). The cause was not traced, so take the
+above the transistors' (7.1 to 7.7 mV at Vin 0.8 V in the steady bench of the CI run of 89ed46c). The cause was not traced, so take the
 model's ripple as an upper estimate.
 
 ## Start-up
@@ -136,7 +139,7 @@ startup_time holds it to 50 us at Vin 0.8 V only. At 0.6 V the logic must first 
 
 ![Start-up](datasheet/startup.png)
 
-*Start-up at Vin 0.8 V, tt, from the startup bench in the CI run of 7ab61bc. Drawn by `tools/datasheet_plots.py`.*
+*Start-up at Vin 0.8 V, tt, from the startup bench in the CI run of 89ed46c. Drawn by `tools/datasheet_plots.py`.*
 
 ## Comparator
 
@@ -144,7 +147,7 @@ startup_time holds it to 50 us at Vin 0.8 V only. At 0.6 V the logic must first 
 |---|---|---|---|---|
 | trip point on Vout1 | 1.0508 V | 1.0498 V | 1.0548 V | schematic, model bench |
 | decision delay, 10 mV overdrive | 4.5 ns | 36.5 ns | 2.2 ns | schematic, model bench |
-| offset sigma on Vout1, 40 samples | 6.49 mV | | | schematic, offset bench |
+| offset sigma on Vout1, 40 samples | 6.43 mV | | | schematic, offset bench (CI run of 89ed46c) |
 | input-referred noise on Vout1 (estimate) | 0.73 mV | 0.53 mV | 0.93 mV | schematic, `.noise` |
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator is biased in a state that stands for its integration phase and `.noise` is integrated over the equivalent bandwidth of that window (`doc/blocks/comparator_noise.md`). The kit's res_xhigh_po makes almost no noise in ngspice, so the divider's share is 4kTR of its measured resistance.

@@ -66,3 +66,5 @@ Made by `python3 tests/logic/run.py` in the work tree on the commit that added t
 | ff_hot | High 0.5 MHz to 0.71 V, Normal 1 MHz at 0.72 V, Normal 0.5 MHz from 0.73 V | E97 |
 
 The planted fault was checked on a copy with the placeholder corner files that came before the generated ones, where it gave 135 failures of 152.
+
+The corner files were generated again by `make model-corners` on commit 89ed46c, from the driver that the stress work left. With them the model picks Normal 2 MHz at Vin 0.72 V and Normal 1 MHz at 0.73 V at ss_cold, and the other picks are as above. `signoff sim signoff/gamut_rail.toml logic` gave 0 failures of 152 cases and 0 unknown outputs of 6 reset cases, and the same bench on a copy with the planted fault gave 135 failures of 152.
