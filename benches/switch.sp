@@ -159,33 +159,33 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   end
 
   * turn-off: phase falls through half swing until the gate has passed the plate level
-  meas tran phase_fall when v(ph0)=$&half fall=1 td=0n > /dev/null
-  meas tran gate_off when v(g_tin_0)=$x fall=1 td=0n > /dev/null
+  meas tran phase_fall when v(ph0)=$&half fall=1 > /dev/null
+  meas tran gate_off when v(g_tin_0)=$x fall=1 > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_bin_3)=$x fall=1 td=0n > /dev/null
+  meas tran gate_off when v(g_bin_3)=$x fall=1 > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $boost_off
     set boost_off = $&r
   end
-  meas tran gate_off when v(g_tout1_3)=$x fall=1 td=0n > /dev/null
+  meas tran gate_off when v(g_tout1_3)=$x fall=1 > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tout1_3)=$x rise=1 td=0n > /dev/null
+  meas tran gate_off when v(gb_tout1_3)=$x rise=1 > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_tin_0)=$x rise=1 td=0n > /dev/null
+  meas tran gate_off when v(gb_tin_0)=$x rise=1 > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
   end
-  meas tran gate_off when v(gb_bin_3)=$x rise=1 td=0n > /dev/null
+  meas tran gate_off when v(gb_bin_3)=$x rise=1 > /dev/null
   let r = 1e9*(gate_off - phase_fall)
   if r > $plain_off
     set plain_off = $&r
@@ -285,13 +285,13 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   end
 
   * turn-on of the plain gates, which sets the margin against the dead time
-  meas tran phase_rise when v(ph0)=$&half rise=1 td=0n > /dev/null
-  meas tran gate_on when v(g_tout1_3)=$x rise=1 td=0n > /dev/null
+  meas tran phase_rise when v(ph0)=$&half rise=1 > /dev/null
+  meas tran gate_on when v(g_tout1_3)=$x rise=1 > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r
   end
-  meas tran gate_on when v(gb_tout1_3)=$x fall=1 td=0n > /dev/null
+  meas tran gate_on when v(gb_tout1_3)=$x fall=1 > /dev/null
   let r = 1e9*(gate_on - phase_rise)
   if r < $plain_on
     set plain_on = $&r

@@ -374,3 +374,26 @@ operating point before it. The steady bench then voided its High runs at Vin 0.6
 benches raise enable after 1 ns and hold the driver's enable-low sequence at its start in the operating point
 (`.ic` on its delay nodes), so they start from the state they precharge, as a converter that has been running
 would. The steady bench then read Vin 0.5939 V at tt and 0.5871 V at ff_hot.
+
+## A fault aimed at the function row was not caught
+
+To save the switch bench's three corners, the bootstrap capacitor fault was first aimed at function_typical
+instead of switch_resistance. On a patched copy the function bench at tt still read a window margin of 100.9 mV: a
+bootstrap capacitor too small to hold the tin and bin gates raises their resistance to about 35 kOhm, but at 2 MHz
+with 10 and 5 uA loads the outputs stay inside their windows. Fix: the fault aims at switch_resistance_typical, the
+switch figure at tt alone, which caught it at 35,277 Ohm in the whole run of 89ed46c.
+
+## Device bypass read the stress figure low
+
+With ngspice's `bypass=1` the stress bench read 1.9373 V against 1.9476 V at tt and 2.1179 V against 2.1246 V at
+ff_hot (restart 0), lower on the side that flatters a maximum, where the other decks moved by at most 0.15% of their
+figures. The cause was not traced. Fix: the stress deck runs without bypass (`doc/simulation.md`).
+
+## Model corner files left on an older driver
+
+`model/corners/*.toml`, which the logic bench and the datasheet's plots read, were generated on commit 12faa5d and
+not again after the stress work enlarged the driver, so they held a drive energy of 2.62 pJ a cycle at tt against
+the current driver's 3.19 pJ and a static power of 2.13 uW at ff_hot against 2.59 uW. Cause: `make model-corners`
+is a record outside CI, and nothing compares its files with the model bench that CI runs. Fix: regenerated on
+89ed46c; the logic bench gave 0 failures of 152 and its planted fault 135 failures with them.
+
