@@ -49,13 +49,14 @@ sky130_fd_sc_hd (`doc/blocks/calibration_flow.md`). `doc/datasheet.md` is the da
 
 ## Results
 
-The last whole `.ci/run`, on a clean clone of commit 89ed46c, was green and printed SIGNOFF OPEN for both
+The whole `.ci/run` on a clean clone of commit 89ed46c was green and printed SIGNOFF OPEN for both
 configurations, with everything open on the pending list (`doc/results.md` has its table). Its whole-core
 figures simulate the extracted power stage with the other blocks as schematics. oxide_stress is met at
 tt and ss_cold and missed at ff_hot (2.125 V against 1.98 V). Its other figures: efficiency 60.25% worst (73.9% at
 tt), digital power 9.35 uW at tt, start-up 29.9 us, smallest non-overlap gap 3.33 ns. That run took 51 min 15 s and
-191 CPU-minutes, over the 150 allowed; CPU time on the machine that ran it moved by up to two times from hour to
-hour (`doc/simulation.md`). The table below is the earlier signed-off run of 7ab61bc.
+191 CPU-minutes, and the last one, of f1c1b9b, gave the same table in 47 min 34 s and 177 CPU-minutes, both over
+the 150 allowed; CPU time on the machine that ran them moved by up to two times from hour to hour
+(`doc/simulation.md`). The table below is the earlier signed-off run of 7ab61bc.
 
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole
 `.ci/run` on a clean clone of commit 7ab61bc, which took 20 min 16 s on eight cores and 121.6 CPU-minutes. Every

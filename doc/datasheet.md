@@ -27,7 +27,7 @@ Every figure below names the run that made it and whether it comes from the mode
 
 | Condition | Range |
 |---|---|
-| Vin | 0.6 to 1.0 V, from a stack that can supply the draw (about 26 uA at Vin 0.6 V in High) |
+| Vin | 0.6 to 1.0 V, from a stack that can supply the draw (about 27 uA at Vin 0.6 V in High, the model's input power over Vin with the corner files of 89ed46c) |
 | vdd | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
 | Loads | 10 uA on Vout1 and 5 uA on Vout2 |
@@ -174,7 +174,7 @@ The row is met at tt and ss_cold and missed at ff_hot. There every gate driven t
 
 ## Layout
 
-The power stage is drawn by `layout/power_stage.py` (gdstk): 20 transmission gates, 4 ground switches and the four 100 pF MIM arrays in 696 x 353 um (0.246 mm2). It is clean in Magic's and KLayout's DRC, matches its schematic in Netgen, and every whole-core bench simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The rail capacitors (three 200 pF MIM banks) and the logic (2734 um2 of core area in the flow) are not drawn here.
+The power stage is drawn by `layout/power_stage.py` (gdstk): 20 transmission gates, 4 ground switches and the four 100 pF MIM arrays in 696 x 353 um (0.246 mm2). It is clean in Magic's and KLayout's DRC and matches its schematic in Netgen (signoff/power_stage.toml in the CI runs of 89ed46c and f1c1b9b), and every whole-core bench simulates its extracted netlist. The other blocks are schematics with estimated wire loads. The rail capacitors (three 200 pF MIM banks) and the logic (2734 um2 of core area in the flow of the CI run of 89ed46c) are not drawn here.
 
 ![Power stage layout](layout/power_stage.png)
 

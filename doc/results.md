@@ -1,5 +1,13 @@
 # Sign-off table
 
+## Whole .ci/run of commit f1c1b9b
+
+A whole `.ci/run` on a clean clone of commit f1c1b9b (the review's mends after 89ed46c: the switch bench without its
+no-op `td=0n`, regenerated model corner files, docs), with an empty HOME, at most four simulations at once and nothing
+else running, was green, printed SIGNOFF OPEN for both configurations and gave a table equal in every figure to the
+one below, with the same faults caught and the same listed miss. It took 47 min 34 s wall and 177.0 CPU-minutes
+(10,504 s user, 114 s system). The lone non-overlap deck took 20.8 and 20.7 CPU-seconds just after it.
+
 ## Whole .ci/run of commit 89ed46c
 
 Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit

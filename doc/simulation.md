@@ -247,3 +247,8 @@ the driver's 446 transistors at three corners. The cuts tried beyond those that 
 or would drop what a bench covers: stopping the offset bench at its trip would save about half of its 323 s but
 lose its reading of above 5.5 us after the strobe stops, over the 40 mismatch samples, which the design review's
 finding on the stale latch cites.
+
+The whole `.ci/run` of f1c1b9b, after the review's mends (no figure moved: its table equals that of 89ed46c), took
+47 min 34 s wall and 177.0 CPU-minutes (10,504 s user, 114 s system); the lone non-overlap deck took 20.8 and 20.7
+CPU-seconds just after it, against 27 s around the run of 89ed46c.
+
