@@ -1,24 +1,31 @@
-* gamut-rail oxide stress bench: the first microseconds after enable
+* gamut-rail oxide stress bench: enable, start-up and the High top
 
 .include ../netlist/gamut_rail_core.spice
 .include lib/photovoltaic.spice
 .include lib/conditions.spice
 
-* restart 0: start-up from discharged plates and outputs at Vin 1.0 V.
-* restart 1: the plates and rails as a High pick at Vin 0.65 V leaves them, enable low.
-* Enable is held low for t_low, the shortest time the datasheet allows, and then rises. The logic is
-* in reset while enable is low, so its outputs show Normal at 2 MHz, and they stay there for the
-* first decisions after enable. The corner's vin is not used here: each case sets its own light.
-.param vdd=1.8 restart=0
-.param vlight={restart ? 0.65 : 1.0}
+* stress_case 0: start-up at Vin 1.0 V, enable rising with the plates and outputs discharged.
+* stress_case 1: re-enable after a High pick at Vin 0.65 V, with the plates and rails as it leaves
+* them and enable low for t_low.
+* stress_case 2: High forced at Vin 0.8 V and 2 MHz, the datasheet's top for High, from precharged
+* plates, as a converter that has been running. No calibration pick reaches it.
+* The logic is in reset while enable is low, so its outputs show Normal at 2 MHz, and they stay
+* there for the first decisions after enable. The corner's vin is not used: each case sets its own
+* light.
+.param vdd=1.8 stress_case=0
+.param restart={stress_case == 1} forced={stress_case == 2}
+.param vlight={forced ? 0.8 : (restart ? 0.65 : 1.0)}
+.param mode_level={forced}
 * lit for the draw of the case's own setting
-.param draw_h={draw_high(vlight, 0.5meg)} draw_n={draw_normal(vlight, 2meg)}
-.param idraw={restart ? draw_h : draw_n}
-.param t_low=1u
-.param t_stop={t_low + 2u}
+.param draw_h={draw_high(vlight, 0.5meg)} draw_h2={draw_high(vlight, 2meg)} draw_n={draw_normal(vlight, 2meg)}
+.param idraw={forced ? draw_h2 : (restart ? draw_h : draw_n)}
+* enable low before its rise in the restart case; the start-up sequence then runs for about 2 us
+.param t_low={restart ? 0.2u : 1n}
+.param t_stop={t_low + (forced ? 2u : 4u)}
 .csparam t_rise={t_low}
 .csparam t_stop={t_stop}
-.param vout1_start={restart ? 2*vlight - 0.06 : 0} vout2_start={restart ? vlight - 0.03 : 0}
+.param vout1_start={restart ? 2*vlight - 0.06 : (forced ? 2*vlight - 0.06 : 0)}
+.param vout2_start={restart ? vlight - 0.03 : (forced ? vlight - 0.03 : 0)}
 
 xpv vin 0 pv_stack vtarget={vlight} idraw={idraw}
 xload1 vout1 0 rail_load i0={iout1}
@@ -34,7 +41,8 @@ rref ref_src vref 10k
 
 venable enable_src 0 pwl(0 0 {t_low} 0 {t_low+2n} {vdd})
 renable enable_src enable 100
-rmode 0 mode 100
+vmode mode_src 0 {mode_level*vdd}
+rmode mode_src mode 100
 rdiv1 0 div_sel1 100
 rdiv0 0 div_sel0 100
 vsense sense_src 0 {vdd}
@@ -50,10 +58,15 @@ xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 * ground as a saved vector for the stress pairs
 vground ground 0 0
 
-* phase 0 of a High pick, or everything discharged
+* phase 0 of a High pick or of the forced High case, or everything discharged
 .ic v(vin)={vlight} v(vout1)={vout1_start} v(vout2)={vout2_start}
-.ic v(xcore.t0)={restart*vlight} v(xcore.b0)=0 v(xcore.t1)={vout2_start} v(xcore.b1)=0
-.ic v(xcore.t2)={restart*vlight} v(xcore.b2)=0 v(xcore.t3)={vout1_start} v(xcore.b3)={restart*vlight}
+.ic v(xcore.t0)={(restart + forced)*vlight} v(xcore.b0)=0 v(xcore.t1)={vout2_start} v(xcore.b1)=0
+.ic v(xcore.t2)={(restart + forced)*vlight} v(xcore.b2)=0 v(xcore.t3)={vout1_start} v(xcore.b3)={(restart + forced)*vlight}
+
+* A converter that has been running: the driver's start-up sequence held at its start
+.ic v(xcore.xdriver.xempty_early.late)=0 v(xcore.xdriver.empty_early)=0
+.ic v(xcore.xdriver.xempty.late)=0 v(xcore.xdriver.empty)=0
+.ic v(xcore.xdriver.xprecharge.late)=0 v(xcore.xdriver.precharge)=0
 
 * The ring's count needs this accuracy (see the function bench). TMAX of 2 ns resolves the
 * switch edges: the gates move within about 1 ns and the plates follow.
@@ -74,24 +87,21 @@ vground ground 0 0
 .save v(xcore.g_tout2_0) v(xcore.gb_tout2_0) v(xcore.g_tout2_1) v(xcore.gb_tout2_1)
 .save v(xcore.g_tout2_2) v(xcore.gb_tout2_2) v(xcore.g_tout2_3) v(xcore.gb_tout2_3)
 .save v(xcore.g_bgnd_0) v(xcore.g_bgnd_1) v(xcore.g_bgnd_2) v(xcore.g_bgnd_3)
-.save v(xcore.xdriver.tin_late0) v(xcore.xdriver.tin_late1) v(xcore.xdriver.tin_late2) v(xcore.xdriver.tin_late3)
-.save v(xcore.xdriver.pe0) v(xcore.xdriver.pe1) v(xcore.xdriver.pe2) v(xcore.xdriver.pe3)
-.save v(xcore.xdriver.xg_tin_0.boost) v(xcore.xdriver.xg_tin_0.base) v(xcore.xdriver.xg_tin_0.hold)
-.save v(xcore.xdriver.xg_tin_0.mid) v(xcore.xdriver.xg_tin_0.off)
-.save v(xcore.xdriver.xg_tin_1.boost) v(xcore.xdriver.xg_tin_1.base) v(xcore.xdriver.xg_tin_1.hold)
-.save v(xcore.xdriver.xg_tin_1.mid) v(xcore.xdriver.xg_tin_1.off)
-.save v(xcore.xdriver.xg_tin_2.boost) v(xcore.xdriver.xg_tin_2.base) v(xcore.xdriver.xg_tin_2.hold)
-.save v(xcore.xdriver.xg_tin_2.mid) v(xcore.xdriver.xg_tin_2.off)
-.save v(xcore.xdriver.xg_tin_3.boost) v(xcore.xdriver.xg_tin_3.base) v(xcore.xdriver.xg_tin_3.hold)
-.save v(xcore.xdriver.xg_tin_3.mid) v(xcore.xdriver.xg_tin_3.off)
-.save v(xcore.xdriver.xg_bin_0.boost) v(xcore.xdriver.xg_bin_0.base) v(xcore.xdriver.xg_bin_0.hold)
-.save v(xcore.xdriver.xg_bin_0.mid) v(xcore.xdriver.xg_bin_0.off)
-.save v(xcore.xdriver.xg_bin_1.boost) v(xcore.xdriver.xg_bin_1.base) v(xcore.xdriver.xg_bin_1.hold)
-.save v(xcore.xdriver.xg_bin_1.mid) v(xcore.xdriver.xg_bin_1.off)
-.save v(xcore.xdriver.xg_bin_2.boost) v(xcore.xdriver.xg_bin_2.base) v(xcore.xdriver.xg_bin_2.hold)
-.save v(xcore.xdriver.xg_bin_2.mid) v(xcore.xdriver.xg_bin_2.off)
-.save v(xcore.xdriver.xg_bin_3.boost) v(xcore.xdriver.xg_bin_3.base) v(xcore.xdriver.xg_bin_3.hold)
-.save v(xcore.xdriver.xg_bin_3.mid) v(xcore.xdriver.xg_bin_3.off)
+
+.save v(xcore.xdriver.vgate) v(xcore.xdriver.pe0) v(xcore.xdriver.pe1) v(xcore.xdriver.pe2) v(xcore.xdriver.pe3)
+.save v(xcore.xdriver.peb0) v(xcore.xdriver.peb1) v(xcore.xdriver.peb2) v(xcore.xdriver.peb3)
+.save v(xcore.xdriver.xlane0.tin_late) v(xcore.xdriver.xlane0.tin_late_b)
+.save v(xcore.xdriver.xlane0.xg_tin.on_low) v(xcore.xdriver.xlane0.xg_tin.boost) v(xcore.xdriver.xlane0.xg_tin.base) v(xcore.xdriver.xlane0.xg_tin.hold) v(xcore.xdriver.xlane0.xg_tin.mid)
+.save v(xcore.xdriver.xlane0.xg_bin.on_low) v(xcore.xdriver.xlane0.xg_bin.boost) v(xcore.xdriver.xlane0.xg_bin.base) v(xcore.xdriver.xlane0.xg_bin.hold) v(xcore.xdriver.xlane0.xg_bin.mid)
+.save v(xcore.xdriver.xlane1.tin_late) v(xcore.xdriver.xlane1.tin_late_b)
+.save v(xcore.xdriver.xlane1.xg_tin.on_low) v(xcore.xdriver.xlane1.xg_tin.boost) v(xcore.xdriver.xlane1.xg_tin.base) v(xcore.xdriver.xlane1.xg_tin.hold) v(xcore.xdriver.xlane1.xg_tin.mid)
+.save v(xcore.xdriver.xlane1.xg_bin.on_low) v(xcore.xdriver.xlane1.xg_bin.boost) v(xcore.xdriver.xlane1.xg_bin.base) v(xcore.xdriver.xlane1.xg_bin.hold) v(xcore.xdriver.xlane1.xg_bin.mid)
+.save v(xcore.xdriver.xlane2.tin_late) v(xcore.xdriver.xlane2.tin_late_b)
+.save v(xcore.xdriver.xlane2.xg_tin.on_low) v(xcore.xdriver.xlane2.xg_tin.boost) v(xcore.xdriver.xlane2.xg_tin.base) v(xcore.xdriver.xlane2.xg_tin.hold) v(xcore.xdriver.xlane2.xg_tin.mid)
+.save v(xcore.xdriver.xlane2.xg_bin.on_low) v(xcore.xdriver.xlane2.xg_bin.boost) v(xcore.xdriver.xlane2.xg_bin.base) v(xcore.xdriver.xlane2.xg_bin.hold) v(xcore.xdriver.xlane2.xg_bin.mid)
+.save v(xcore.xdriver.xlane3.tin_late) v(xcore.xdriver.xlane3.tin_late_b)
+.save v(xcore.xdriver.xlane3.xg_tin.on_low) v(xcore.xdriver.xlane3.xg_tin.boost) v(xcore.xdriver.xlane3.xg_tin.base) v(xcore.xdriver.xlane3.xg_tin.hold) v(xcore.xdriver.xlane3.xg_tin.mid)
+.save v(xcore.xdriver.xlane3.xg_bin.on_low) v(xcore.xdriver.xlane3.xg_bin.boost) v(xcore.xdriver.xlane3.xg_bin.base) v(xcore.xdriver.xlane3.xg_bin.hold) v(xcore.xdriver.xlane3.xg_bin.mid)
 
 .control
 run
@@ -124,23 +134,33 @@ foreach i 0 1 2 3
 end
 
 * bootstrap devices: tin_i runs from tin_late_i on t_i, bin_i from pe_(i+1) on b_i
-set turn_on = ( tin_late0 tin_late1 tin_late2 tin_late3 pe1 pe2 pe3 pe0 )
+set turn_on = ( xlane0.tin_late xlane1.tin_late xlane2.tin_late xlane3.tin_late pe1 pe2 pe3 pe0 )
+set turn_off = ( xlane0.tin_late_b xlane1.tin_late_b xlane2.tin_late_b xlane3.tin_late_b peb1 peb2 peb3 peb0 )
 set plates = ( t0 t1 t2 t3 b0 b1 b2 b3 )
 set switches = ( tin_0 tin_1 tin_2 tin_3 bin_0 bin_1 bin_2 bin_3 )
+set cells_in = ( xlane0.xg_tin xlane1.xg_tin xlane2.xg_tin xlane3.xg_tin xlane0.xg_bin xlane1.xg_bin xlane2.xg_bin xlane3.xg_bin )
 let k = 1
 while k <= 8
   set on = xcore.xdriver.$turn_on[$&k]
+  set off = xcore.xdriver.$turn_off[$&k]
   set plate = xcore.$plates[$&k]
   set gate = xcore.g_$switches[$&k]
-  set inside = xcore.xdriver.xg_$switches[$&k]
-  set gate_nodes = ( $gate_nodes $on $on $on $gate $gate {$inside}.hold {$inside}.hold )
-  set terminal_nodes = ( $terminal_nodes {$inside}.off vdd ground vdd {$inside}.boost $gate {$inside}.boost )
-  set gate_nodes = ( $gate_nodes $on $gate $gate $on $on {$inside}.off {$inside}.off )
-  set terminal_nodes = ( $terminal_nodes {$inside}.hold {$inside}.base $plate {$inside}.base $plate {$inside}.base ground )
-  set gate_nodes = ( $gate_nodes vdd vdd {$inside}.off )
-  set terminal_nodes = ( $terminal_nodes $gate {$inside}.mid {$inside}.mid )
+  set inside = xcore.xdriver.$cells_in[$&k]
+  set vgate = xcore.xdriver.vgate
+  * the inverter on vgate
+  set gate_nodes = ( $gate_nodes $off $off $off )
+  set terminal_nodes = ( $terminal_nodes {$inside}.on_low $vgate ground )
+  * charge, pass and release
+  set gate_nodes = ( $gate_nodes $gate $gate {$inside}.hold {$inside}.hold $on $on )
+  set terminal_nodes = ( $terminal_nodes {$inside}.boost vdd {$inside}.boost $gate vdd {$inside}.hold )
+  * kick, follow, input and assist
+  set gate_nodes = ( $gate_nodes {$inside}.on_low {$inside}.on_low $gate $gate {$inside}.on_low )
+  set terminal_nodes = ( $terminal_nodes {$inside}.hold {$inside}.base {$inside}.base $plate $plate )
+  * base and discharge
+  set gate_nodes = ( $gate_nodes $off $off vdd vdd $off $off )
+  set terminal_nodes = ( $terminal_nodes {$inside}.base ground $gate {$inside}.mid {$inside}.mid {$inside}.base )
   set where = boot_$switches[$&k]
-  set cells = ( $cells $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where )
+  set cells = ( $cells $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where )
   let k = k + 1
 end
 
@@ -154,6 +174,9 @@ while n <= $#gate_nodes
   set terminal = $terminal_nodes[$&n]
   let across = abs(v($gate) - v($terminal))
   let peak = vecmax(across)
+  if peak > 1.9
+    echo "* pair $cells[$&n] $gate to $terminal $&peak"
+  end
   if peak > worst
     let worst = peak
     let at = time[vecmax((across eq peak)*vector(length(across)))] - t_rise
