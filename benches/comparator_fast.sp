@@ -14,7 +14,7 @@ rsupply supply vdd 1
 * 146 ns + k * 500 ns and falls at about 396 ns + k * 500 ns.
 vclock clock_source 0 pulse(0 {vdd} 20n 2n 2n 60.5n 125n)
 rclock clock_source clk_in 100
-xclock clk_in 0 0 vdd vdd vdd vdd 0 ph3 ph2 ph1 ph0 clk_logic strobe clock_generator
+xclock clk_in 0 0 vdd vdd vdd vdd 0 ph3 ph2 ph1 ph0 clk_logic strobe run clock_generator
 .ic v(xclock.xfa.s1)={vdd} v(xclock.xfb.s1)={vdd}
 
 * logic inputs, as in the calibration netlist

@@ -35,8 +35,6 @@ vdriver driver_src 0 {vdd}
 rdriver driver_src vdd_driver 1
 
 .include lib/drive.spice
-* enabled before the counter's first wrap at 21 ns (a later line wins)
-.param enable_delay=5n
 
 vsense sense_src 0 {vdd}
 rsense sense_src sense_enable 100
@@ -45,10 +43,10 @@ rlogic logic_src logic_clock_enable 100
 
 * the three blocks and their wire loads, connected as in gamut_rail_core
 xclock clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd_clock 0 ph3 ph2 ph1 ph0
-+ clk_logic strobe clock_generator
++ clk_logic strobe run clock_generator
 
 xdriver
-+ ph3 ph2 ph1 ph0 mode enable t0 t1 t2 t3 b0 b1 b2 b3 vdd_driver 0 g_tin_0 gb_tin_0 g_tin_1 gb_tin_1 g_tin_2 gb_tin_2
++ ph3 ph2 ph1 ph0 mode run t0 t1 t2 t3 b0 b1 b2 b3 vdd_driver 0 g_tin_0 gb_tin_0 g_tin_1 gb_tin_1 g_tin_2 gb_tin_2
 + g_tin_3 gb_tin_3 g_ser_0 gb_ser_0 g_ser_1 gb_ser_1 g_ser_2 gb_ser_2 g_ser_3 gb_ser_3 g_bin_0
 + gb_bin_0 g_bin_1 gb_bin_1 g_bin_2 gb_bin_2 g_bin_3 gb_bin_3 g_tout1_0 gb_tout1_0 g_tout1_1
 + gb_tout1_1 g_tout1_2 gb_tout1_2 g_tout1_3 gb_tout1_3 g_tout2_0 gb_tout2_0 g_tout2_1 gb_tout2_1
@@ -73,6 +71,12 @@ xloads
 .ic v(vin)={vin} v(vout1)={vout1_start} v(vout2)={vout2_start}
 .ic v(t0)={vin} v(b0)={vin*(1 - mode_level)/2} v(t1)={vout2_start} v(b1)=0
 .ic v(t2)={vin*(1 + mode_level)/2} v(b2)=0 v(t3)={vout1_start} v(b3)={vin}
+
+* Enable and run are high from the start: the retiming flip-flops start set and the ring cleared,
+* so every phase stays low until the first tick raises ph0.
+.param enable_start={vdd}
+.ic v(xclock.xfen.s1)=0 v(xclock.xfw1.s1)=0 v(xclock.xfw2.s1)=0 v(xclock.xfw3.s1)=0
+.ic v(xclock.xr0.s1)={vdd} v(xclock.xr1.s1)={vdd} v(xclock.xr2.s1)={vdd} v(xclock.xr3.s1)={vdd}
 .ic v(xclock.xfa.s1)={vdd} v(xclock.xfb.s1)=0
 
 * Device bypass moved single gaps by up to 0.13 ns and the smallest of the 60 by 0.02 ns

@@ -33,9 +33,9 @@ vvout1 vout1 0 {vin}
 vvout2 vout2 0 {vin}
 
 xclock clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd_clock 0 ph3 ph2 ph1 ph0
-+ clk_logic strobe clock_generator
++ clk_logic strobe run clock_generator
 * The bootstraps follow their plates; one held node stands for all eight, so that their draw shows apart.
-xdriver ph3 ph2 ph1 ph0 mode enable bootstrap bootstrap bootstrap bootstrap
+xdriver ph3 ph2 ph1 ph0 mode run bootstrap bootstrap bootstrap bootstrap
 + bootstrap bootstrap bootstrap bootstrap vdd_driver 0
 + g_tin_0 gb_tin_0 g_tin_1 gb_tin_1 g_tin_2 gb_tin_2 g_tin_3 gb_tin_3 g_ser_0 gb_ser_0 g_ser_1
 + gb_ser_1 g_ser_2 gb_ser_2 g_ser_3 gb_ser_3 g_bin_0 gb_bin_0 g_bin_1 gb_bin_1 g_bin_2 gb_bin_2
@@ -62,6 +62,13 @@ xclkl clk_logic 0 0 vdd_clock vdd_clock clk_logic_buf sky130_fd_sc_hd__buf_1
 .option reltol=1e-4
 .option klu
 .save i(vclock) i(vdriver) i(vbootstrap)
+
+* Enable and run are high from the start: the retiming flip-flops start set, the ring cleared and
+* the counter in state 01, so the ring starts at the wrap at 21 ns, whatever div_sel is.
+.param enable_start={vdd}
+.ic v(xclock.xfen.s1)=0 v(xclock.xfw1.s1)=0 v(xclock.xfw2.s1)=0 v(xclock.xfw3.s1)=0
+.ic v(xclock.xr0.s1)={vdd} v(xclock.xr1.s1)={vdd} v(xclock.xr2.s1)={vdd} v(xclock.xr3.s1)={vdd}
+.ic v(xclock.xfa.s1)={vdd} v(xclock.xfb.s1)=0
 
 * Each setting runs 0.8 us for the ring to start and the bootstrap caps to fill, then one
 * switching period to measure: 0 Normal at 2 MHz, 1 High at 2 MHz, 2 Normal at 0.5 MHz.

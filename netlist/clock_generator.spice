@@ -207,7 +207,7 @@ XO pb ph vdd vss clkgen_invx
 
 * ---------------------------------------------------------------- top
 .subckt clock_generator clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd vss
-+ ph3 ph2 ph1 ph0 clk_logic strobe
++ ph3 ph2 ph1 ph0 clk_logic strobe run
 XBIAS vbn vbp vdd vss clkgen_bias
 
 * input clock phases
@@ -224,7 +224,13 @@ XIEN enable enb vdd vss clkgen_inv
 XFS0 div_sel0 b bb bb b s0 vbn vbp vdd vss clkgen_dff
 XFS1 div_sel1 b bb bb b s1 vbn vbp vdd vss clkgen_dff
 XFEN enable b bb bb b enb enable en_s vbn vbp vdd vss clkgen_dffr
-XIRS en_s rst vdd vss clkgen_inv
+
+* Start wait: three more falling edges of B after en_s, 1.5 to 2.0 us after enable rises, while the
+* switch driver's enable-low sequence still runs. Cleared with en_s, so run falls as enable falls.
+XFW1 en_s b bb bb b enb enable wait1 vbn vbp vdd vss clkgen_dffr
+XFW2 wait1 b bb bb b enb enable wait2 vbn vbp vdd vss clkgen_dffr
+XFW3 wait2 b bb bb b enb enable run vbn vbp vdd vss clkgen_dffr
+XIRS run rst vdd vss clkgen_inv
 
 * ring tick: every edge for /1, in states 00 and 01 for /2, in 01 for /4 (and 3), so
 * every divider ticks at the wrap, where a new div_sel takes effect
@@ -232,19 +238,19 @@ XTH s1 bb h vdd vss clkgen_nand2
 XTK s1 s0 k vdd vss clkgen_nor2
 XTB ab h k tickb vdd vss clkgen_aoi21
 
-* self-correcting one-hot ring, reset to 0001 (the first tick after enable makes 1000).
+* self-correcting one-hot ring, reset to 0001 (the first tick after run makes 1000).
 * The masters open only in the pm phase before a tick, the slaves every ps phase.
 XD0 q0 q1 q2 d0 vdd vss clkgen_nor3
-XR0 d0 rm rmb ps psb rst en_s q0 vbn vbp vdd vss clkgen_dffr
-XR1 q0 rm rmb ps psb rst en_s q1 vbn vbp vdd vss clkgen_dffr
-XR2 q1 rm rmb ps psb rst en_s q2 vbn vbp vdd vss clkgen_dffr
-XR3 q2 rm rmb ps psb rst en_s q3 vbn vbp vdd vss clkgen_dffs
+XR0 d0 rm rmb ps psb rst run q0 vbn vbp vdd vss clkgen_dffr
+XR1 q0 rm rmb ps psb rst run q1 vbn vbp vdd vss clkgen_dffr
+XR2 q1 rm rmb ps psb rst run q2 vbn vbp vdd vss clkgen_dffr
+XR3 q2 rm rmb ps psb rst run q3 vbn vbp vdd vss clkgen_dffs
 
 * non-overlapping phases
-XP0 q0 en_s ph0 vbp vdd vss clkgen_phase
-XP1 q1 en_s ph1 vbp vdd vss clkgen_phase
-XP2 q2 en_s ph2 vbp vdd vss clkgen_phase
-XP3 q3 en_s ph3 vbp vdd vss clkgen_phase
+XP0 q0 run ph0 vbp vdd vss clkgen_phase
+XP1 q1 run ph1 vbp vdd vss clkgen_phase
+XP2 q2 run ph2 vbp vdd vss clkgen_phase
+XP3 q3 run ph3 vbp vdd vss clkgen_phase
 * logic clock = B gated by logic_clock_enable (latch open while B is low)
 XLC logic_clock_enable bb b lq lqb vbn vbp vdd vss clkgen_latch
 XCN b lq clb vdd vss clkgen_nand2

@@ -33,10 +33,10 @@ xrow9 top bottom core_mim_row
 .subckt gamut_rail_core vin vout1 vout2 vdd vdd_clock vdd_driver vss clk_in enable vref mode div_sel1 div_sel0 sense_enable logic_clock_enable above clk_logic
 
 xclock clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd_clock vss ph3 ph2 ph1 ph0
-+ clk_logic strobe clock_generator
++ clk_logic strobe run clock_generator
 
 xdriver
-+ ph3 ph2 ph1 ph0 mode enable t0 t1 t2 t3 b0 b1 b2 b3 vdd_driver vss g_tin_0 gb_tin_0 g_tin_1 gb_tin_1
++ ph3 ph2 ph1 ph0 mode run t0 t1 t2 t3 b0 b1 b2 b3 vdd_driver vss g_tin_0 gb_tin_0 g_tin_1 gb_tin_1
 + g_tin_2 gb_tin_2 g_tin_3 gb_tin_3 g_ser_0 gb_ser_0 g_ser_1 gb_ser_1 g_ser_2 gb_ser_2 g_ser_3 gb_ser_3 g_bin_0
 + gb_bin_0 g_bin_1 gb_bin_1 g_bin_2 gb_bin_2 g_bin_3 gb_bin_3 g_tout1_0 gb_tout1_0 g_tout1_1
 + gb_tout1_1 g_tout1_2 gb_tout1_2 g_tout1_3 gb_tout1_3 g_tout2_0 gb_tout2_0 g_tout2_1 gb_tout2_1

@@ -8,8 +8,9 @@ rclk clk_src clk_in 100
 vref_src ref_src 0 0.6
 rref ref_src vref 10k
 
-.param enable_delay=1n
-venable enable_src 0 pulse(0 {vdd} {enable_delay} 2n 2n 1 2)
+* enable_start={vdd} holds enable high from the operating point on
+.param enable_delay=1n enable_start=0
+venable enable_src 0 pulse({enable_start} {vdd} {enable_delay} 2n 2n 1 2)
 renable enable_src enable 100
 
 vmode mode_src 0 {mode_level*vdd}

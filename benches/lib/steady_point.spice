@@ -23,8 +23,14 @@ xcore vin vout1 vout2 vdd vdd vdd 0 clk_in enable vref mode div_sel1 div_sel0
 xabove above 0 0 vdd vdd above_buf sky130_fd_sc_hd__buf_1
 xclkl clk_logic 0 0 vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_1
 
-* Enable is low at the start only to reset the ring. The driver's enable-low sequence, which would
-* empty the precharged capacitors and tie Vout1 to vin, is held at its start until enable rises.
+* Enable and run are high from the start, so the driver's enable-low sequence, which would empty
+* the precharged capacitors and tie Vout1 to vin, never runs. The retiming flip-flops start set, the
+* ring cleared and the counter in state 01, so the first tick, at the wrap at 21 ns, raises ph0.
+* A cleared ring keeps every phase low until then, and its next state is the reset state's.
+.param enable_start={vdd}
+.ic v(xcore.xclock.xfen.s1)=0 v(xcore.xclock.xfw1.s1)=0 v(xcore.xclock.xfw2.s1)=0 v(xcore.xclock.xfw3.s1)=0
+.ic v(xcore.xclock.xr0.s1)={vdd} v(xcore.xclock.xr1.s1)={vdd} v(xcore.xclock.xr2.s1)={vdd} v(xcore.xclock.xr3.s1)={vdd}
+.ic v(xcore.xclock.xfa.s1)={vdd} v(xcore.xclock.xfb.s1)=0
 .ic v(xcore.xdriver.xempty_early.late)=0 v(xcore.xdriver.empty_early)=0
 .ic v(xcore.xdriver.xempty.late)=0 v(xcore.xdriver.empty)=0
 .ic v(xcore.xdriver.xprecharge.late)=0 v(xcore.xdriver.precharge)=0

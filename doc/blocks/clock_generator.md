@@ -4,22 +4,23 @@ The clock generator turns the 8 MHz input clock into the four non-overlapping ph
 logic clock and the comparator strobe. A two-phase clock made from clk_in runs a two-bit counter and a one-hot ring
 of four flip-flops, and each ring output becomes a phase through a cell that delays only its rising edge. The
 divider picks every input edge, every second or every fourth for the ring, so the phases repeat at 2, 1 or 0.5 MHz.
-Everything is our own static CMOS on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, 359 transistors (189 PFET,
-170 NFET), in `netlist/clock_generator.spice`. The block bench is `benches/clock.sp`.
+Everything is our own static CMOS on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, 419 transistors (219 PFET,
+200 NFET), in `netlist/clock_generator.spice`. The block bench is `benches/clock.sp`.
 
     .subckt clock_generator clk_in div_sel1 div_sel0 enable logic_clock_enable sense_enable vdd vss
-    +                       ph3 ph2 ph1 ph0 clk_logic strobe
+    +                       ph3 ph2 ph1 ph0 clk_logic strobe run
 
 | Port | Direction | Function |
 |---|---|---|
 | clk_in | in | 8 MHz clock |
 | div_sel1, div_sel0 | in | 0: ring at every input edge (2 MHz phases), 1: every second, 2 and 3: every fourth |
-| enable | in | low holds every phase low and the ring at its reset state |
+| enable | in | low holds every phase low, run low and the ring at its reset state |
 | logic_clock_enable | in | low stops clk_logic low |
 | sense_enable | in | low stops strobe low |
-| ph3 to ph0 | out | phases, one high at a time, ph0 first after enable |
+| ph3 to ph0 | out | phases, one high at a time, ph0 first after run rises |
 | clk_logic | out | B (clk_in / 4) gated by logic_clock_enable |
 | strobe | out | clk_logic gated by sense_enable |
+| run | out | rises 1.5 to 2.0 us after enable, falls with it; the switch driver's enable |
 
 ## Design
 
@@ -28,16 +29,61 @@ Everything is our own static CMOS on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, 
 | input phases | `clkgen_nonoverlap`: pm is high while clk_in is low and ps while it is high, each with its complement (pmb, psb). rm is pm gated by the ring tick. psb can fall only once pmb and rmb are high, and pm can rise only once ps is low, so one phase is off at every transmission gate before the other starts to conduct. The clk_in devices are 0.42/0.5 to limit the crowbar current on the 2 ns input edges |
 | counter | two-bit Johnson counter (A, B) on pm and ps, states 00, 10, 11, 01. B is clk_in / 4 with 50% duty and falls at the wrap 01 to 00. Its two flip-flops (`clkgen_dffd`) have no keepers, because every node is rewritten each input period |
 | retiming | div_sel1, div_sel0 and enable are sampled on the falling edge of B (`clkgen_dff`, and `clkgen_dffr` for en_s, which enable low clears at once) |
+| start wait | three more `clkgen_dffr` after en_s (wait1, wait2, run) on the same falling edge of B and the same reset |
 | tick | every edge for /1, states 00 and 01 for /2, state 01 for /4 (and 3). Every setting ticks at the wrap, where a new div_sel takes effect, so the old period ends whole and the new one starts whole |
-| ring | four flip-flops, D0 = NOR3(Q0, Q1, Q2), Dk = Q(k-1), self-correcting one-hot. The masters open on rm, only in the pm phase before a tick, and the slaves on every ps phase. Reset (asynchronous, both latches forced) to Q3 = 1 while en_s is low, so the first tick after enable raises ph0 |
+| ring | four flip-flops, D0 = NOR3(Q0, Q1, Q2), Dk = Q(k-1), self-correcting one-hot. The masters open on rm, only in the pm phase before a tick, and the slaves on every ps phase. Reset (asynchronous, both latches forced) to Q3 = 1 while run is low, so the first tick after run rises raises ph0 |
 | flip-flops | transmission-gate master-slave with separate master (pm, pmb) and slave (ps, psb) clocks. Latches that hold for long have a keeper starved to about 20 nA (vbn) and 130 nA (vbp), which any transmission gate overwrites |
-| phases | per phase, t = NAND(Q, en_s), a delay cell delays only the rising edge, ph = NOR(t, y) through two inverters (the last 0.84/0.42 for the 20 fF line) |
+| phases | per phase, t = NAND(Q, run), a delay cell delays only the rising edge, ph = NOR(t, y) through two inverters (the last 0.84/0.42 for the 20 fF line) |
 | delay cell | `clkgen_dly`: t falls, x rises through a starved PFET (eight separate 0.42/0.5 units mirrored from the bias diode, about 1 uA at tt), and y falls after the delay. t rising pulls x down at once. The second stage is 0.5 um long to limit its crowbar current while x ramps |
 | bias | `clkgen_bias`: 22 NFETs 0.42/19 in series with their gates at vdd feed a diode PFET (a 3 x 3 array of 0.42/0.5 units, vbp), about 130 nA at tt. A 0.42/4 PFET mirror feeds a diode NFET (vbn, about 20 nA) for the keepers. An NFET stack moves less over the corners than a PFET stack (dead-time ratio ss_cold to ff_hot about 1.9 instead of 2.3) |
 | clk_logic, strobe | B gated by logic_clock_enable, and clk_logic gated by sense_enable, each by a latch that is open while its clock is low, a NAND and a 0.84/0.42 inverter |
 
-While enable is low, en_s is cleared at once, every t is high, so every phase is low, and the ring is held at its
-reset state. A rising enable takes effect at the next wrap, where the ring also ticks.
+While enable is low, en_s and run are cleared at once, every t is high, so every phase is low, and the ring is held
+at its reset state. A rising enable sets en_s at the next wrap and run three wraps later, where the ring also ticks.
+
+## Start wait
+
+The switch driver takes run as its enable. Its enable-low sequence empties the flying capacitors and brings Vout1 to
+Vin, and with run it also goes on for a fixed time after each rise of enable, before the first phase. run follows
+en_s by three more flip-flops on the falling edge of B, so it rises 1.5 us after en_s, which is 1.5 to 2.0 us after
+enable depending on where enable falls in the B period. Because the flip-flops share en_s's reset, run falls within
+a gate delay of enable. Once run is high the chain's data never changes, so it costs only its clock load on b and bb
+(3 x 2 transmission gates at 2 MHz).
+
+The chain has the same hold hazard as the other retiming flip-flops, and here the data does move at the edge. A
+stage's master closes one inverter after B falls (bb rising), while the stage before it opens its slave through the
+PMOS gated by b as soon as b starts to fall. If the new bit reached the next master in that gate delay, it would pass
+two stages on one edge and run would come up 0.5 us early. In a run of the clock bench at tt with a 20 ps largest
+step (plain ngspice on the deck that signoff wrote), bb rose 123 ps after b fell and en_s 276 ps after, and the next
+master node moved by less than 1 mV at each of the three edges. run_delay_us in the clock bench shows a failure as
+0.5 us missing.
+
+Benches that start from precharged plates (function, steady, nonoverlap) and the supply bench can't wait for run,
+because the driver would empty the capacitors meanwhile. They hold enable high from the operating point on
+(`enable_start={vdd}` in the drive library) and set the slave nodes by .ic: en_s, wait1, wait2 and run high, the
+ring cleared (every Q low) and the counter in state 01. The cleared ring holds every phase low, and its next state
+is the reset state's, so the first tick, at the wrap at 21 ns, raises ph0 alone. The ring then starts at 21 ns, as
+the nonoverlap bench did before, and 375 ns earlier than the function bench's old start, whose counter came up in
+state 00. A short run of the function deck at tt (plain ngspice on signoff's deck, 0.6 us) showed every phase
+low at the operating point with run, en_s, wait1 and wait2 high, the driver's empty and precharge nodes below
+1 mV throughout, ph0 rising at 28 ns, then ph1, ph2 and ph3 125 ns apart, and never two phases high at once.
+
+Schematic figures before and after the start wait, at tt, each from its own `signoff sim` run:
+
+| Figure | Before | After | Command |
+|---|---|---|---|
+| pclk_uw | 2.690 | 2.718 | `signoff sim tools/records.toml clock --corner tt` |
+| pclock_uw | 2.470 | 2.515 | `signoff sim signoff/gamut_rail.toml function --corner tt` |
+| pdriver_uw | 6.566 | 6.594 | the same |
+| pdig_uw | 9.353 | 9.429 | the same |
+| window_margin_mv | 141.55 | 141.56 | the same |
+| period_error_ns | 0.09 | 0.05 | the same |
+| min_gap_ns (Normal, High) | 4.846 (4.901, 4.846) | 4.899 (5.100, 4.899) | `signoff sim signoff/gamut_rail.toml nonoverlap --corner tt --samples 0` |
+
+The chain itself adds 0.028 uW in the clock bench. In the function bench pclock_uw rose by 0.045 uW and pdriver_uw
+by 0.028 uW, so pdig_uw by 0.075 uW, which is 0.047 uW more than the chain's own cost, although the ring, the
+strobe and the loads switch as before. We have not yet separated this from the changed start (the ring starts
+375 ns earlier) and the solver's step pattern.
 
 The retiming flip-flops still run from b and bb, one inverter apart, so their two latches overlap for about one
 gate delay at each edge of B. Their data must then be steady, and it is: the logic changes div_sel and enable only
@@ -90,32 +136,39 @@ ph0's period is the mean of four periods.
 `benches/clock.sp` feeds the supply through 1 Ohm and clk_in at 8 MHz through 100 Ohm with 2 ns edges. Each phase
 carries 20 fF of MIM, clk_logic and strobe 10 fF. The enables and div_sel go through 1 kOhm with 1 ns edges and
 change 4 ns after a rising edge of clk_logic. The counter starts in state 00 (.ic on its two slave nodes). One
-16.4 us run holds reset until 0.65 us, div_sel 0 from 1.396 to 3.396 us (dead time, periods, power and the gap
-between pm and ps over four whole ring periods), sense_enable low from 3.65 to 4.65 us, logic_clock_enable low from
-5.65 to 6.15 us, then div_sel 1 at 7.15 us, 2 at 10.65 us and 0 at 15.65 us. ph_min_high_ns and overlap_ns cover the
-whole run after enable, clk_logic_min_high_ns and strobe_min_high_ns the whole run. It runs at reltol 1e-4 with KLU
+18.4 us run raises enable at 0.65 us (en_s at 0.896 us, run at 2.396 us), then has div_sel 0 from 2.896 to 4.896 us
+(dead time, periods, power and the gap between pm and ps over four whole ring periods), sense_enable low from 5.15
+to 6.15 us, logic_clock_enable low from 7.15 to 7.65 us, then div_sel 1 at 8.65 us, 2 at 12.15 us and 0 at
+17.15 us, and enable low again at 18.2 us. run_delay_us is the time from enable to run, and run_fall_ns the same at
+the fall. ph_min_high_ns and overlap_ns cover the whole run after enable up to its fall, clk_logic_min_high_ns and
+strobe_min_high_ns the whole run. It runs at reltol 1e-4 with KLU
 and a largest step of 1 ns.
 
 ## Figures
 
-From `signoff sim signoff/gamut_rail.toml clock --corner tt` (then ss_cold and ff_hot together), schematic, no wire
-loads, 71 to 80 s of CPU a corner.
+From `signoff sim tools/records.toml clock --corner tt,ss_cold,ff_hot`, schematic, no wire loads, after the start
+wait was added.
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| dead_min_ns | 4.98 | 7.51 | 4.03 | at least 3 |
-| dead_max_ns | 5.25 | 7.80 | 4.19 | at most 10 |
-| clock_gap_ns (pm or rm falling to ps rising, and back, at vdd/2) | 0.163 | 0.255 | 0.129 | above 0 |
-| phase_period_us (div_sel 0) | 0.49997 | 0.50002 | 0.500 | 0.5 |
-| phase_period_div2_us (div_sel 1) | 1.000 | 0.99999 | 1.000 | 1 |
+| run_delay_us (enable 246 ns before a wrap) | 1.747 | 1.748 | 1.746 | 1.5 to 2.0 |
+| run_fall_ns | 0.37 | 0.54 | 0.26 | a gate delay |
+| dead_min_ns | 5.03 | 7.48 | 4.00 | at least 3 |
+| dead_max_ns | 5.29 | 7.81 | 4.21 | at most 10 |
+| clock_gap_ns (pm or rm falling to ps rising, and back, at vdd/2) | 0.160 | 0.253 | 0.134 | above 0 |
+| phase_period_us (div_sel 0) | 0.500 | 0.49998 | 0.500 | 0.5 |
+| phase_period_div2_us (div_sel 1) | 0.99998 | 1.000 | 1.000 | 1 |
 | phase_period_div4_us (div_sel 2) | 2.000 | 2.000 | 2.000 | 2 |
-| clk_logic_period_us | 0.500 | 0.49998 | 0.50001 | 0.5 |
-| pclk_uw | 2.69 | 1.96 | 4.14 | |
-| ph_reset_max_v (enable low) | 2e-6 | 9e-7 | 4e-5 | 0 |
+| clk_logic_period_us | 0.49999 | 0.49999 | 0.500 | 0.5 |
+| pclk_uw | 2.72 | 1.98 | 4.21 | |
+| ph_reset_max_v (until run rises) | 2e-6 | 9e-7 | 4e-5 | 0 |
 | strobe_stops, clk_logic_stops | 1, 1 | 1, 1 | 1, 1 | 1 |
-| ph_min_high_ns (whole run, three div_sel changes) | 117.9 | 114.5 | 119.7 | no runt |
+| ph_min_high_ns (whole run, three div_sel changes) | 118.2 | 114.6 | 119.6 | no runt |
 | clk_logic_min_high_ns, strobe_min_high_ns | 249.9, 249.9 | 249.8, 249.8 | 249.9, 249.9 | no glitch |
 | overlap_ns (any two phases above vdd/2) | 0 | 0 | 0 | 0 |
+
+Before the start wait the same bench (with its old timeline) gave pclk_uw 2.69 at tt, dead_min_ns 4.98 and
+dead_max_ns 5.25.
 
 ## Power
 
@@ -139,9 +192,9 @@ At 0.5 MHz the ring slaves now switch at every input period, and the core run at
 `benches/nonoverlap.sp` runs the clock generator, the switch driver and the power stage as the core connects them,
 with the core's wire loads, rail capacitors and output loads. Vin comes from a bench source through 100 Ohm. The
 clock arrives through 100 Ohm with 2 ns edges and each digital supply through 1 Ohm. The plates start precharged,
-the counter in state 11, so the ring starts at 146 ns, and the window from 0.2 to 0.68 us holds one whole ring
-period at 2 MHz. The deck runs Normal and then High (alterparam and reset, so a mismatch sample stays the same).
-Each mode is 0.7 us at reltol 1e-4 with KLU and a largest step of 1 ns.
+enable and run high from the start and the counter in state 01 (see Start wait), so the ring starts at 21 ns, and
+the window from 75 to 555 ns holds one whole ring period at 2 MHz. The deck runs Normal and then High (alterparam and reset, so a mismatch sample stays the same).
+Each mode is 0.575 us at reltol 1e-4 with KLU and a largest step of 1 ns.
 
 A switch counts as on while either of its devices has its gate beyond the nearer of its own two terminals by
 0.35 V (NMOS) or 0.45 V (PMOS), taken from the live node voltages. These are about the kit's thresholds at ff_hot
