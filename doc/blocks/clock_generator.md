@@ -243,3 +243,6 @@ plate loads the same runs gave 3.25 ns as the worst, at the same sample.
 - A ring that is not one-hot (upset only) drives two phases at once for up to three ring clocks.
 - enable falling cuts the phase in progress short (shut-down only).
 - No layout, and no wire loads in the block bench.
+- The stress, startup and light rise benches now see run 1.5 to 2.0 us after enable. The stress bench's 2 us after
+  enable then holds little switching, and none of the three has been run with the start wait yet.
+- The supply and steady benches were changed in the same way as the function bench but not run.
