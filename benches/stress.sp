@@ -39,7 +39,7 @@ rclk clk_src clk_in 100
 vref_src ref_src 0 0.6
 rref ref_src vref 10k
 
-venable enable_src 0 pwl(0 0 {t_low} 0 {t_low+2n} {vdd})
+venable enable_src 0 pwl(0 {forced*vdd} {t_low} {forced*vdd} {t_low+2n} {vdd})
 renable enable_src enable 100
 vmode mode_src 0 {mode_level*vdd}
 rmode mode_src mode 100
@@ -63,7 +63,13 @@ vground ground 0 0
 .ic v(xcore.t0)={(restart + forced)*vlight} v(xcore.b0)=0 v(xcore.t1)={vout2_start} v(xcore.b1)=0
 .ic v(xcore.t2)={(restart + forced)*vlight} v(xcore.b2)=0 v(xcore.t3)={vout1_start} v(xcore.b3)={(restart + forced)*vlight}
 
-* A converter that has been running: the driver's start-up sequence held at its start
+* The forced case starts as a converter that has been running: enable high from the operating
+* point, the clock generator's start wait already passed and the driver's start-up sequence held
+* at its start. The other cases start from the reset state of enable low.
+.ic v(xcore.xclock.xfen.s1)={forced ? 0 : vdd} v(xcore.xclock.xfw1.s1)={forced ? 0 : vdd}
+.ic v(xcore.xclock.xfw2.s1)={forced ? 0 : vdd} v(xcore.xclock.xfw3.s1)={forced ? 0 : vdd}
+.ic v(xcore.xclock.xr0.s1)={vdd} v(xcore.xclock.xr1.s1)={vdd} v(xcore.xclock.xr2.s1)={vdd} v(xcore.xclock.xr3.s1)={forced ? vdd : 0}
+.ic v(xcore.xclock.xfa.s1)={vdd} v(xcore.xclock.xfb.s1)=0
 .ic v(xcore.xdriver.xempty_early.late)=0 v(xcore.xdriver.empty_early)=0
 .ic v(xcore.xdriver.xempty.late)=0 v(xcore.xdriver.empty)=0
 .ic v(xcore.xdriver.xprecharge.late)=0 v(xcore.xdriver.precharge)=0
