@@ -8,7 +8,7 @@
 .csparam vsupply={vdd}
 * The run stops t_hold after done rises. t_end only bounds a run whose done never rises: past
 * startup_time's 50 us at Vin 0.8 V, and longer for the High path at low Vin.
-.param t_enable=1u t_end={vin < 0.7 ? 90u : 56u}
+.param t_enable=10n t_end={vin < 0.7 ? 90u : 56u}
 .csparam t_hold=6u
 .csparam t_bound={t_end}
 .csparam t_start={t_enable}

@@ -94,20 +94,17 @@ vground ground 0 0
 .save v(xcore.g_tout2_2) v(xcore.gb_tout2_2) v(xcore.g_tout2_3) v(xcore.gb_tout2_3)
 .save v(xcore.g_bgnd_0) v(xcore.g_bgnd_1) v(xcore.g_bgnd_2) v(xcore.g_bgnd_3)
 
+.save v(xcore.xdriver.xlane0.tin_late) v(xcore.xdriver.xlane1.tin_late) v(xcore.xdriver.xlane2.tin_late) v(xcore.xdriver.xlane3.tin_late)
 .save v(xcore.xdriver.vgate) v(xcore.xdriver.pe0) v(xcore.xdriver.pe1) v(xcore.xdriver.pe2) v(xcore.xdriver.pe3)
 .save v(xcore.xdriver.peb0) v(xcore.xdriver.peb1) v(xcore.xdriver.peb2) v(xcore.xdriver.peb3)
-.save v(xcore.xdriver.xlane0.tin_late) v(xcore.xdriver.xlane0.tin_late_b)
-.save v(xcore.xdriver.xlane0.xg_tin.on_low) v(xcore.xdriver.xlane0.xg_tin.boost) v(xcore.xdriver.xlane0.xg_tin.base) v(xcore.xdriver.xlane0.xg_tin.hold) v(xcore.xdriver.xlane0.xg_tin.mid)
-.save v(xcore.xdriver.xlane0.xg_bin.on_low) v(xcore.xdriver.xlane0.xg_bin.boost) v(xcore.xdriver.xlane0.xg_bin.base) v(xcore.xdriver.xlane0.xg_bin.hold) v(xcore.xdriver.xlane0.xg_bin.mid)
-.save v(xcore.xdriver.xlane1.tin_late) v(xcore.xdriver.xlane1.tin_late_b)
-.save v(xcore.xdriver.xlane1.xg_tin.on_low) v(xcore.xdriver.xlane1.xg_tin.boost) v(xcore.xdriver.xlane1.xg_tin.base) v(xcore.xdriver.xlane1.xg_tin.hold) v(xcore.xdriver.xlane1.xg_tin.mid)
-.save v(xcore.xdriver.xlane1.xg_bin.on_low) v(xcore.xdriver.xlane1.xg_bin.boost) v(xcore.xdriver.xlane1.xg_bin.base) v(xcore.xdriver.xlane1.xg_bin.hold) v(xcore.xdriver.xlane1.xg_bin.mid)
-.save v(xcore.xdriver.xlane2.tin_late) v(xcore.xdriver.xlane2.tin_late_b)
-.save v(xcore.xdriver.xlane2.xg_tin.on_low) v(xcore.xdriver.xlane2.xg_tin.boost) v(xcore.xdriver.xlane2.xg_tin.base) v(xcore.xdriver.xlane2.xg_tin.hold) v(xcore.xdriver.xlane2.xg_tin.mid)
-.save v(xcore.xdriver.xlane2.xg_bin.on_low) v(xcore.xdriver.xlane2.xg_bin.boost) v(xcore.xdriver.xlane2.xg_bin.base) v(xcore.xdriver.xlane2.xg_bin.hold) v(xcore.xdriver.xlane2.xg_bin.mid)
-.save v(xcore.xdriver.xlane3.tin_late) v(xcore.xdriver.xlane3.tin_late_b)
-.save v(xcore.xdriver.xlane3.xg_tin.on_low) v(xcore.xdriver.xlane3.xg_tin.boost) v(xcore.xdriver.xlane3.xg_tin.base) v(xcore.xdriver.xlane3.xg_tin.hold) v(xcore.xdriver.xlane3.xg_tin.mid)
-.save v(xcore.xdriver.xlane3.xg_bin.on_low) v(xcore.xdriver.xlane3.xg_bin.boost) v(xcore.xdriver.xlane3.xg_bin.base) v(xcore.xdriver.xlane3.xg_bin.hold) v(xcore.xdriver.xlane3.xg_bin.mid)
+.save v(xcore.xdriver.xlane0.xg_tin.boost) v(xcore.xdriver.xlane0.xg_tin.off) v(xcore.xdriver.xlane0.xg_tin.base) v(xcore.xdriver.xlane0.xg_tin.hold) v(xcore.xdriver.xlane0.xg_tin.mid)
+.save v(xcore.xdriver.xlane0.xg_bin.boost) v(xcore.xdriver.xlane0.xg_bin.off) v(xcore.xdriver.xlane0.xg_bin.base) v(xcore.xdriver.xlane0.xg_bin.hold) v(xcore.xdriver.xlane0.xg_bin.mid)
+.save v(xcore.xdriver.xlane1.xg_tin.boost) v(xcore.xdriver.xlane1.xg_tin.off) v(xcore.xdriver.xlane1.xg_tin.base) v(xcore.xdriver.xlane1.xg_tin.hold) v(xcore.xdriver.xlane1.xg_tin.mid)
+.save v(xcore.xdriver.xlane1.xg_bin.boost) v(xcore.xdriver.xlane1.xg_bin.off) v(xcore.xdriver.xlane1.xg_bin.base) v(xcore.xdriver.xlane1.xg_bin.hold) v(xcore.xdriver.xlane1.xg_bin.mid)
+.save v(xcore.xdriver.xlane2.xg_tin.boost) v(xcore.xdriver.xlane2.xg_tin.off) v(xcore.xdriver.xlane2.xg_tin.base) v(xcore.xdriver.xlane2.xg_tin.hold) v(xcore.xdriver.xlane2.xg_tin.mid)
+.save v(xcore.xdriver.xlane2.xg_bin.boost) v(xcore.xdriver.xlane2.xg_bin.off) v(xcore.xdriver.xlane2.xg_bin.base) v(xcore.xdriver.xlane2.xg_bin.hold) v(xcore.xdriver.xlane2.xg_bin.mid)
+.save v(xcore.xdriver.xlane3.xg_tin.boost) v(xcore.xdriver.xlane3.xg_tin.off) v(xcore.xdriver.xlane3.xg_tin.base) v(xcore.xdriver.xlane3.xg_tin.hold) v(xcore.xdriver.xlane3.xg_tin.mid)
+.save v(xcore.xdriver.xlane3.xg_bin.boost) v(xcore.xdriver.xlane3.xg_bin.off) v(xcore.xdriver.xlane3.xg_bin.base) v(xcore.xdriver.xlane3.xg_bin.hold) v(xcore.xdriver.xlane3.xg_bin.mid)
 
 .control
 run
@@ -139,34 +136,25 @@ foreach i 0 1 2 3
   let k = k + 1
 end
 
-* bootstrap devices: tin_i runs from tin_late_i on t_i, bin_i from pe_(i+1) on b_i
+* bootstrap devices: tin_i runs from tin_late on t_i, bin_i from pe_(i+1) on b_i
 set turn_on = ( xlane0.tin_late xlane1.tin_late xlane2.tin_late xlane3.tin_late pe1 pe2 pe3 pe0 )
-set turn_off = ( xlane0.tin_late_b xlane1.tin_late_b xlane2.tin_late_b xlane3.tin_late_b peb1 peb2 peb3 peb0 )
 set plates = ( t0 t1 t2 t3 b0 b1 b2 b3 )
 set switches = ( tin_0 tin_1 tin_2 tin_3 bin_0 bin_1 bin_2 bin_3 )
 set cells_in = ( xlane0.xg_tin xlane1.xg_tin xlane2.xg_tin xlane3.xg_tin xlane0.xg_bin xlane1.xg_bin xlane2.xg_bin xlane3.xg_bin )
 let k = 1
 while k <= 8
   set on = xcore.xdriver.$turn_on[$&k]
-  set off = xcore.xdriver.$turn_off[$&k]
   set plate = xcore.$plates[$&k]
   set gate = xcore.g_$switches[$&k]
   set inside = xcore.xdriver.$cells_in[$&k]
-  set vgate = xcore.xdriver.vgate
-  * the inverter on vgate
-  set gate_nodes = ( $gate_nodes $off $off $off )
-  set terminal_nodes = ( $terminal_nodes {$inside}.on_low $vgate ground )
-  * charge, pass and release
-  set gate_nodes = ( $gate_nodes $gate $gate {$inside}.hold {$inside}.hold $on $on )
-  set terminal_nodes = ( $terminal_nodes {$inside}.boost vdd {$inside}.boost $gate vdd {$inside}.hold )
-  * kick, follow, input and assist
-  set gate_nodes = ( $gate_nodes {$inside}.on_low {$inside}.on_low $gate $gate {$inside}.on_low )
-  set terminal_nodes = ( $terminal_nodes {$inside}.hold {$inside}.base {$inside}.base $plate $plate )
-  * base and discharge
-  set gate_nodes = ( $gate_nodes $off $off vdd vdd $off $off )
-  set terminal_nodes = ( $terminal_nodes {$inside}.base ground $gate {$inside}.mid {$inside}.mid {$inside}.base )
+  set gate_nodes = ( $gate_nodes $on $on $on $gate $gate {$inside}.hold {$inside}.hold )
+  set terminal_nodes = ( $terminal_nodes {$inside}.off vdd ground vdd {$inside}.boost $gate {$inside}.boost )
+  set gate_nodes = ( $gate_nodes $on $gate $gate $on $on {$inside}.off {$inside}.off )
+  set terminal_nodes = ( $terminal_nodes {$inside}.hold {$inside}.base $plate {$inside}.base $plate {$inside}.base ground )
+  set gate_nodes = ( $gate_nodes vdd vdd {$inside}.off )
+  set terminal_nodes = ( $terminal_nodes $gate {$inside}.mid {$inside}.mid )
   set where = boot_$switches[$&k]
-  set cells = ( $cells $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where )
+  set cells = ( $cells $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where $where )
   let k = k + 1
 end
 

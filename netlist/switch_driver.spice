@@ -104,12 +104,12 @@ xreservoir1 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * constant-Vgs bootstrap for the tin and bin NMOS gates
 * While on is low the cap charges to vdd and the gate sits at base (0 V). While on is high base
-* follows the switch's own plate and the cap lifts the gate to about plate + 0.85 vdd. The
-* devices that turn on with on and face base (kick and assist) take a copy of on at vgate,
-* because base sits a little below ground with a bottom plate and a gate at vdd over it would
-* pass the supply's maximum.
-.subckt drv_bootstrap on off plate gate vgate vdd vss
-xon_low off on_low vgate vss drv_inv_low
+* follows the switch's own plate and the cap lifts the gate to about plate + 0.85 vdd. The plate
+* is the switch's lower terminal while it conducts, so neither gate-source nor gate-drain passes
+* the cap voltage even while an inrush holds the plate far below vin. The gate discharges into
+* base rather than vss, so during the turn-off edge no oxide sees more than the cap voltage.
+.subckt drv_bootstrap on plate gate vdd vss
+xoff on off vdd vss drv_inv
 
 * bootstrap cap
 xcap boost base sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 102 fF against about 17 fF on the gate, which leaves 0.85 vdd of drive
@@ -120,12 +120,15 @@ xpass gate hold boost boost sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * pass gate control
 xrelease hold on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick hold on_low base vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick hold on base vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfollow hold gate base vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * base to the plate while on, to vss while off
+* The assist device drives base from the first moment of turn-on, before the gate is high enough
+* for the input device. Without it base floats while the cap feeds the gate, and base and hold dip
+* to -0.5 V at ff_hot, which puts 2.5 V across the release PMOS.
 xinput base gate plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, its crowbar from the plate at turn-off costs efficiency
-xassist base on_low plate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds base at the plate while the cap charges the gate
+xassist base on plate vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.42 um still lets base dip 75 mV
 xbase base off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ beats the input device at turn-off
 
 * gate discharge, cascoded because the gate sits near plate + vdd while on
@@ -143,8 +146,8 @@ xbgnd_high mode pe0 bgnd_high_b vdd vss drv_nand2
 xbgnd_on peb2 peb3 bgnd_high_b bgnd_on vdd vss drv_nand3
 xbgnd_on_b bgnd_on bgnd_on_b vdd vss drv_inv
 xg_bgnd bgnd_on_b g_bgnd vgate vss drv_inv_bgnd
-* vdd-level copy of bgnd's gate for the interlocks
-xbgnd_copy bgnd_on_b bgnd_copy vdd vss drv_inv
+* vdd-level copy of bgnd's gate for the interlocks, rising late like the gate on its load
+xbgnd_copy bgnd_on_b bgnd_copy vdd vss drv_inv_late
 
 * tin: role 0, and 2 in High, where the NMOS waits for bgnd to take the top plate down from 2 Vin
 xtin_high mode pe2 tin_high_b vdd vss drv_nand2
@@ -152,8 +155,7 @@ xtin_on peb0 tin_high_b precharge_b tin_on vdd vss drv_nand3
 xtin_on_b tin_on tin_on_b vdd vss drv_inv
 xtin_wait mode_b bgnd_copy tin_wait vdd vss drv_nor2
 xtin_late tin_on_b tin_wait tin_late vdd vss drv_nor2
-xtin_late_b tin_late tin_late_b vdd vss drv_inv
-xg_tin tin_late tin_late_b top g_tin vgate vdd vss drv_bootstrap
+xg_tin tin_late top g_tin vdd vss drv_bootstrap
 xgb_tin tin_on gb_tin vdd vss drv_inv2
 
 * ser: role 0 in Normal, and the start-up sequence
@@ -164,7 +166,7 @@ xg_ser ser_on_b g_ser vdd vss drv_inv_late
 xgb_ser ser_on gb_ser vgate vss drv_inv_low
 
 * bin: role 1
-xg_bin pe1 peb1 bottom g_bin vgate vdd vss drv_bootstrap
+xg_bin pe1 bottom g_bin vdd vss drv_bootstrap
 xgb_bin pe1 gb_bin vin vss drv_inv_vin
 
 * tout1: role 1, and the start-up sequence
