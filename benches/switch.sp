@@ -83,7 +83,6 @@ set plain_on = 100
 set logic = 0
 set cells = ( tin_0 tin_1 tin_2 tin_3 bin_0 bin_1 bin_2 bin_3 )
 set inputs = ( xlane0.tin_late xlane1.tin_late xlane2.tin_late xlane3.tin_late pe1 pe2 pe3 pe0 )
-set inputs_b = ( xlane0.tin_late_b xlane1.tin_late_b xlane2.tin_late_b xlane3.tin_late_b peb1 peb2 peb3 peb0 )
 set boots = ( xlane0.xg_tin xlane1.xg_tin xlane2.xg_tin xlane3.xg_tin xlane0.xg_bin xlane1.xg_bin xlane2.xg_bin xlane3.xg_bin )
 set plain = ( gb_tin_0 gb_tin_1 gb_tin_2 gb_tin_3 gb_bin_0 gb_bin_1 gb_bin_2 gb_bin_3
 + g_ser_0 g_ser_1 g_ser_2 g_ser_3 gb_ser_0 gb_ser_1 gb_ser_2 gb_ser_3
@@ -339,7 +338,7 @@ foreach x 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
   foreach k 1 2 3 4 5 6 7 8
     set cell = $cells[$k]
     let on = v(xdriver.{$inputs[$k]})
-    let off = v(xdriver.{$inputs_b[$k]})
+    let off = v(xdriver.{$boots[$k]}.off)
     let gate = v(g_{$cell})
     let boost = v(xdriver.{$boots[$k]}.boost)
     let base = v(xdriver.{$boots[$k]}.base)
