@@ -2,32 +2,6 @@
 
 * gate rail about one lvt threshold below vdd, for the bgnd on level and the ser PMOS off level
 * The diode sets the level while bgnd switches. The bleed stacks conduct only near 3 Vth, so they
-* hold vgate 0.2 V under vdd at ff_hot with no switching and let it rise at ss_cold.
-.subckt drv_vgate vgate vdd vss
-
-* diode, body on vss
-xdiode0 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ 160 um in all, 0.55 V at ss_cold under the 0.4 uA of switching
-xdiode1 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdiode2 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdiode3 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdiode4 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdiode5 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdiode6 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdiode7 vdd vdd vgate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-* bleed, two stacks of three diodes
-xbleed0a vgate vgate bleed0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 0.1 uA at ff_hot, under 1 nA at ss_cold
-xbleed0b bleed0b bleed0b bleed0c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbleed0c bleed0c bleed0c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbleed1a vgate vgate bleed1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbleed1b bleed1b bleed1b bleed1c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbleed1c bleed1c bleed1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* reservoir
-xreservoir0 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 3.6 pF in all, about 20 mV per pair of bgnd edges
-xreservoir1 vgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-.ends drv_vgate
-
 * minimum inverter
 .subckt drv_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
