@@ -1,7 +1,5 @@
 * gamut-rail switch driver: phase router and gate drivers for the power stage
 
-* gate rail about one lvt threshold below vdd, for the bgnd on level and the ser PMOS off level
-* The diode sets the level while bgnd switches. The bleed stacks conduct only near 3 Vth, so they
 * minimum inverter
 .subckt drv_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
