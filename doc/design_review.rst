@@ -214,3 +214,46 @@ test or run that covers it now. A second reading of the plan added the case at t
      - ``make sim`` and ``make test`` build the layout and the co-simulation library themselves, and ``.ci/run``
        calls ``make test`` alone.
      - CI on a clean clone.
+   * - G1
+     - ser's NMOS closed onto a bottom plate below ground: at the edge from role 3 to role 0 its gate rose to vdd
+       while b_i sat 26 mV (every cycle) to 0.14 V (first dump) below ground, 2.01 to 2.12 V at ff_hot.
+     - serious
+     - ser's NMOS gate is driven by an inverter with a weak pull-up (0.42/0.6 um), so it reaches vdd about 2 ns
+       after tin has lifted the floating plate. ser is on only in Normal's role 0, so the late edge applies to that
+       role alone.
+     - ``oxide_stress``, cases 0 and 1.
+   * - G2
+     - In High, tin's bootstrap could close onto a top plate still near 2 Vin, and an interlock reading bgnd's
+       gate at vgate would leave both its devices partly on.
+     - serious
+     - tin's NMOS waits in High for a vdd-level copy of bgnd's command, made by an inverter with a weak pull-up so
+       that it rises about as late as the loaded gate. tout2 waits for the same copy.
+     - ``oxide_stress``, cases 1 and 2.
+   * - G3
+     - A rail taken from Vout1 is missing at start-up, and the enable-low state was the only time the capacitors
+       were emptied and Vout1 brought to Vin.
+     - serious
+     - bgnd's and gb_ser's levels come from vgate, a diode-connected nfet_01v8_lvt rail with a 3.6 pF reservoir
+       that exists whenever vdd does. The clock generator holds the ring for three more B periods after enable
+       (run, 1.75 us after enable), and the driver runs its emptying sequence while run is low.
+     - ``startup_time`` from Vout1 at 0 V at the enable edge, ``oxide_stress`` case 0, and the vgate deck in
+       ``tools/records.toml``.
+   * - G4
+     - Pull-ups on a low rail have almost no drive at Vin 0.6 V and ss_cold if their n-well sits on vdd.
+     - serious
+     - Each last inverter on vgate or vin has its PMOS source and n-well on that rail (drv_inv_low, drv_inv_bgnd,
+       drv_inv_vin), and bin's PMOS pull-up is 2 um.
+     - ``switch_resistance`` at ss_cold and ``nonoverlap``.
+   * - G5
+     - A rail on Vout1 would follow a fixed setting's overshoot.
+     - minor
+     - vgate does not follow Vout1. The High limit of Vin 0.8 V stays in the datasheet.
+     - The datasheet's operating limits.
+   * - G6
+     - High near Vin 0.8 V was never simulated for stress, and there the bin bootstrap's turn-on signal at vdd faces
+       a base kicked below a bottom plate that is itself below ground.
+     - serious
+     - The stress bench has a third case, High forced at Vin 0.8 V and 2 MHz from precharged plates. Moving the
+       bootstrap's turn-on devices to a copy of on at vgate was tried twice and made the turn-on race worse
+       (``doc/failures.md``), so this is not mended, and oxide_stress stays open at ff_hot.
+     - ``oxide_stress`` case 2 (met at tt and ss_cold, missed at ff_hot).

@@ -397,3 +397,36 @@ the current driver's 3.19 pJ and a static power of 2.13 uW at ff_hot against 2.5
 is a record outside CI, and nothing compares its files with the model bench that CI runs. Fix: regenerated on
 89ed46c; the logic bench gave 0 failures of 152 and its planted fault 135 failures with them.
 
+
+## Gate levels below vdd: the bootstraps' turn-on on vgate
+
+The driver was rebuilt with the gate levels below vdd: bgnd's on level and ser's PMOS off level from vgate, bin's
+PMOS off level from vin, ser's NMOS closing late, and the interlocks reading a vdd-level copy of bgnd's command.
+Each attempt below ran the stress bench's three cases at ff_hot (and tt where noted) with `signoff sim`, on the
+schematic driver around the extracted stage. Figures are the worst pair, case 0 / case 1 / case 2.
+
+| Attempt | Change | tt | ff_hot |
+|---|---|---|---|
+| 10 | every device of the bootstrap that faces base or hold driven from vgate, hold released through two PMOS in series, base returned to vss by a weak device so that the gate reaches its plate first | 2.220 / 2.214 / 2.282 | not read / 2.468 / 2.560 |
+| 11 | the old bootstrap, with only the kick and assist devices on a copy of on at vgate | not run | 2.439 / 2.426 / 2.436 |
+| 12 | the old bootstrap unchanged, and the interlock copy of bgnd's command given a weak pull-up so that it rises as late as the loaded gate | 1.867 / 1.867 / 1.943 | see the pending list / 2.042 / 2.120 |
+| 13 | attempt 11 with the late copy of attempt 12 and the two-device release | not run / not run / 2.279 | not run / not run / 2.557 |
+
+Attempt 10 failed because the weak base device lost against the input device, whose gate is the boosted gate
+itself, so after turn-off the gate stayed high for tens of nanoseconds and hold never rose. Attempts 11 and 13
+failed the other way round. With kick and assist both on the vgate copy, base reached the plate before hold had
+fallen, so the cap lifted its top above vdd while the switch gate was still at vss, and the charge device saw
+2.44 to 2.56 V between its gate and source. In attempt 11 tin also closed in High while its top plate was still
+coming down from 2 Vin, because the unloaded copy of bgnd's command rose well before bgnd conducted. The design is
+attempt 12. It meets the row at tt and ss_cold in all three cases, and at ff_hot the bin bootstrap's turn-on
+signal at vdd against base (2.120 V, case 2) and the tin bootstrap's hold against its gate while base is kicked
+below the plate (2.042 V, case 1) remain. Holding base to its plate through the kick needs the turn-on to be
+ordered inside the cell (hold down, then base to the plate), which was not built in this session.
+
+## Stress bench after the start wait
+
+The clock generator now holds the ring for about 1.75 us after enable while the driver empties the capacitors, so
+the stress bench's old window of 2 us after enable held almost no switching. Fix: cases 0 and 1 run 4 us after
+enable, and case 1 holds enable low for 0.2 us, since the sequence after the rise no longer needs a long low time.
+The forced High case starts with run already high (operating point with enable high and the start wait's
+flip-flops set), as a converter that has been running.
