@@ -113,11 +113,13 @@ when Vin rose to 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 
 when Vin passes 0.8 V. Normal mode is for Vin up to 1.08 V (a hand estimate from the design review). force_en must
 be driven while enable is high.
 
-Enable must be low for at least 1 us before each rise, after power-up too. While it is low the driver empties the
-flying capacitors around their series loops and then holds them at Vin with Vout1, so that the next start neither
-meets a capacitor charged above Vin nor charges one backwards into a Vout1 below Vin. The oxide stress row holds
-every power-stage and bootstrap device to the digital supply's 1.98 V maximum over the minimum enable-low time and the first 2 us after enable; it is
-met at tt and ss_cold and missed at ff_hot (`doc/datasheet.md`, "Device stress at enable").
+Enable needs no minimum low time. While it is low, and for about 1.75 us after each rise, the ring is held and
+the driver empties the flying capacitors around their series loops and then holds them at Vin with Vout1, so
+that the first phases neither meet a capacitor charged above Vin nor charge one backwards into a Vout1 below Vin.
+The gates that face a bottom plate swing to levels below vdd (vgate, a rail one threshold under vdd made inside
+the driver, and vin). The oxide stress row holds every power-stage and bootstrap device to the digital supply's
+1.98 V maximum in three cases (start-up, re-enable after a High pick, High forced at Vin 0.8 V); it is met at tt
+and ss_cold and missed at ff_hot (`doc/datasheet.md`, "Device stress at enable").
 
 ## Using it
 

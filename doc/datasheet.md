@@ -14,7 +14,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | vdd | supply | 1.62 to 1.98 V | digital supply of the clock generator, driver, comparator and logic |
 | vss | supply | 0 V | ground |
 | clk_in | in | vdd CMOS, 8 MHz | input clock |
-| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring, empties the flying capacitors and holds Vout1 at Vin. Hold it low for at least 1 us, after power-up too |
+| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring, empties the flying capacitors and holds Vout1 at Vin. After each rise the same sequence runs for about 1.75 us before the ring starts, so enable may be high at power-up |
 | vref | in | 0.6 V through at most 10 kOhm | comparator reference, 5.5 pF filter on chip |
 | force_en | in | vdd CMOS, must be driven | high selects force_mode and force_freq once enable is high |
 | force_mode | in | vdd CMOS | forced mode, 0 Normal, 1 High |
@@ -33,7 +33,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Loads | 10 uA on Vout1 and 5 uA on Vout2 |
 | High mode | Vin up to 0.8 V only |
 | Normal mode | Vin up to 1.08 V |
-| enable low | at least 1 us before each rise, after power-up too |
+| enable low | no minimum beyond a clean edge; the start-up sequence runs after every rise |
 
 ## How it works
 
@@ -154,22 +154,46 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 ## Device stress at enable
 
-The stress bench (`benches/stress.sp`) runs 1 us of enable low and the first 2 us after enable rises, from discharged outputs at Vin 1.0 V and from the plates and rails that a High pick at Vin 0.65 V leaves, with a 2 ns largest step. It reports the largest gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device, against the 1.98 V maximum of the digital supply (signoff sim at each corner on the driver of commit e35bfa1, which the latest commit uses again, with the stress bench running 2.5 us after enable; schematic driver around the extracted stage):
+The stress bench (`benches/stress.sp`) has three cases, each with a 2 ns largest step. Case 0 starts from
+discharged plates and outputs at Vin 1.0 V with enable rising at once (Vout1 at 0 V at the edge). Case 1 starts
+from the plates and rails that a High pick at Vin 0.65 V leaves, with enable low for 0.2 us. Both run 4 us after
+enable rises, which covers the start-up sequence and the first switching. Case 2 forces High at Vin 0.8 V and
+2 MHz from precharged plates, as a converter that has been running, for 2 us. The bench reports the largest
+gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device against the 1.98 V maximum of
+the digital supply. Figures from `signoff sim signoff/gamut_rail.toml stress` on commit caf1fa9 (schematic driver
+around the extracted stage):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| from discharged outputs, Vin 1.0 V | 1.948 V | 1.746 V | 2.125 V |
-| after a High pick, Vin 0.65 V | 1.867 V | 1.697 V | 2.042 V |
-| lowest bottom plate, either case | -0.137 V | -0.126 V | -0.139 V |
+| 0, start-up, Vin 1.0 V | 1.867 V | 1.699 V | see `doc/results.md` |
+| 1, after a High pick, Vin 0.65 V | 1.867 V | 1.698 V | 2.042 V |
+| 2, High forced at Vin 0.8 V | 1.943 V | 1.744 V | 2.120 V |
+| lowest bottom plate, any case | -0.150 V | -0.146 V | -0.146 V (case 0) |
 
-The row is met at tt and ss_cold and missed at ff_hot. There every gate driven to vdd sits at 1.98 V, the limit itself, and the bottom plates dip below ground: 0.14 V on the first dump into a discharged Vout2, and about 26 mV in every cycle after that. The dip in every cycle is bgnd's charge injection as it opens at the end of role 3, which leaves the plate floating below ground through the dead time. `doc/failures.md` records the nine attempts.
+The row is met at tt and ss_cold and missed at ff_hot, where vdd is 1.98 V, the limit itself. The gates that face
+a bottom plate no longer set it: bgnd's on level and ser's PMOS off level come from vgate, bin's PMOS off level
+from vin, and ser's NMOS reaches vdd only after tin has lifted the plate. What remains is inside the bootstraps.
+In case 2 the bin bootstrap's turn-on signal, at vdd, faces a base that the cap's charge into the gate kicks below
+a bottom plate that bgnd leaves about 25 mV below ground. `doc/failures.md` records the attempts.
+
+### Gate rail
+
+The driver makes its own gate rail, vgate, about one threshold below vdd. A diode-connected 160 um
+nfet_01v8_lvt from vdd sets the rail, and a 3.6 pF MIM capacitor holds it through the gate edges. Two stacks of
+three diode-connected nfet_01v8 keep vgate at least 0.24 V under vdd at ff_hot with no switching, and draw under
+1 nA at ss_cold. With four bgnd stages and four ser stages switching at 2 MHz, vgate averages 1.118 V at ss_cold,
+1.376 V at tt and 1.666 V at ff_hot, and each pair of bgnd edges drops it by 14 to 19 mV. With no switching it
+rests at 1.346, 1.535 and 1.739 V. From an empty reservoir the rail follows vdd up and is within 20 mV of its
+level when vdd arrives (settling 1.0 to 1.1 us after vdd reaches 90% on a 10 us ramp). These are schematic
+figures of the rail with a model of its load, from `signoff sim tools/records.toml vgate` at tt, ss_cold and
+ff_hot on commit 00589e4. The rail was not yet rerun inside the whole driver.
 
 ## Operating limits
 
 - High mode is for Vin up to 0.8 V. Above that the top plates reach 2 Vin, which is beyond vdd at its lowest. The force pins can still select it, so do not force High above Vin 0.8 V.
 - Calibration runs once after each rising edge of enable. A chip that picked High at low light keeps High when the light rises: in the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage) a chip calibrated at Vin 0.64 V kept High at Vin 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again when Vin passes 0.8 V.
 - Normal mode is for Vin up to 1.08 V. There the top plates pass vdd at its lowest (1.62 V), and Vout1 reaches the top of its window (1.60 V) near Vin 1.09 V. Both figures are hand estimates from the model's drops at typical, made in the design review, and were not simulated.
-- Enable must stay low for at least 1 us before it rises, also after power-up. While enable is low the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 to Vin. The next start then finds no capacitor charged above Vin and no Vout1 below it, and the first phases cannot drive a plate far below ground. At ss_cold the capacitors still hold up to 56 mV after 1 us, with Vout1 50 mV above Vin (stress bench, restart case, commit of attempt 7), and the stress row was met from that state. A shorter low time leaves the capacitors partly charged. Vout2 is left to its load while enable is low.
+- Enable needs no minimum low time. While enable is low, and for about 1.75 us after each rise (three periods of the 2 MHz logic clock after the retimed enable), the clock generator holds the ring and the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 towards Vin. The first phases then find no capacitor charged far above Vin, also when enable is high at power-up. Vout2 is left to its load during the sequence. startup_time counts the sequence.
 - force_en must be driven. During reset the outputs show the reset setting whatever the force pins do, but once enable is high a floating force_en leaves mode and freq undefined.
 
 ## Layout
