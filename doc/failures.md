@@ -430,3 +430,7 @@ the stress bench's old window of 2 us after enable held almost no switching. Fix
 enable, and case 1 holds enable low for 0.2 us, since the sequence after the rise no longer needs a long low time.
 The forced High case starts with run already high (operating point with enable high and the start wait's
 flip-flops set), as a converter that has been running.
+
+The planted wrong-plate fault (each bin bootstrap on its top plate), a listed miss until now, was run again on the
+driver of commit caf1fa9 with `signoff sim` at tt on a patched copy: 1.979 V in case 0, 1.956 V in case 1 and
+2.279 V in the new forced High case, so oxide_stress_typical now catches it and it leaves the pending list.
