@@ -423,6 +423,32 @@ signal at vdd against base (2.120 V, case 2) and the tin bootstrap's hold agains
 below the plate (2.042 V, case 1) remain. Holding base to its plate through the kick needs the turn-on to be
 ordered inside the cell (hold down, then base to the plate), which was not built in this session.
 
+After the run of commit 82f454d the bootstrap's turn-on was ordered as that run had asked, in ten more attempts
+on a scratch branch, each run through the stress bench's three cases at ff_hot with `signoff sim` (schematic
+driver, extracted stage). Figures are case 0 / case 1 / case 2.
+
+| Attempt | Change | ff_hot |
+|---|---|---|
+| 14 | kick on a vgate copy of on, the assist two vgate inverters later, base held at vss by a 2 um device until then, hold released through two PMOS in series | 2.335 / 2.332 / 2.345 |
+| 15 | as 14, but kick and release back on the vdd-level on | 2.22 (case 2, on against a kicked base) |
+| 16 | as 14, with the router giving on_low at vgate in step with off, and the assist and base devices later | not read / 2.200 / 2.183 |
+| 17 | as 16, both release devices on on_low, and off falling slowly | 2.122 / 2.123 / 2.109 |
+| 18 | off taken from the router instead of an inverter in the cell, kick 1 um | 2.170 / 2.172 / 2.169 |
+| 19 | as 18, kick back to 0.42 um and a 0.84/0.5 um MOS load on hold | not read / not read / 2.109 |
+| 20 | a second discharge device on the slowly falling off_low | 2.180 / 2.092 / 2.079 |
+| 21 | the second discharge device taken out, the first cut to 0.6 um | 2.082 / 2.084 / 2.087 |
+| 22 | on_low's gate made faster and off's slower, so they cross together | 2.088 / see below / 2.091 |
+| 23 | as 22, with a latch that holds bgnd through the dead time between roles 2 and 3 | 2.088 / 2.088 / 2.098, and 1.904 / 1.907 / 1.916 at tt |
+
+Each step moved the worst pair without removing it. With vdd at 1.98 V, the limit itself, every device whose gate
+sits at one rail while a terminal sits at the other reads over the limit at the first overshoot, and the cell
+has several of them while the switch is off (hold against the gate through the pass device, the cap top against
+the gate through the charge device, and off against base and mid through the discharge device). The best form,
+attempt 21, gained 38 mV over attempt 12 and cost 64 more devices and about 0.6 uW more digital power at tt
+(9.92 against 9.32 uW in the function bench, with the latch of attempt 23), close to digital_power's 10 uW, so
+the design keeps attempt 12. In attempt 22 case 1 the first form of the latch also let bgnd close during the
+start-up sequence, and ser 1 read 2.22 V, which is why run low clears the latches.
+
 ## Stress bench after the start wait
 
 The clock generator now holds the ring for about 1.75 us after enable while the driver empties the capacitors, so
