@@ -254,6 +254,7 @@ test or run that covers it now. A second reading of the plan added the case at t
        a base kicked below a bottom plate that is itself below ground.
      - serious
      - The stress bench has a third case, High forced at Vin 0.8 V and 2 MHz from precharged plates. Moving the
-       bootstrap's turn-on devices to a copy of on at vgate was tried twice and made the turn-on race worse
-       (``doc/failures.md``), so this is not mended, and oxide_stress stays open at ff_hot.
+       bootstrap's turn-on devices to a copy of on at vgate, with the turn-on ordered inside the cell, was tried
+       in twelve attempts (``doc/failures.md``). The best brought ff_hot from 2.120 to 2.082 V for about 0.6 uW of
+       digital power, so it was not kept, and oxide_stress stays open at ff_hot.
      - ``oxide_stress`` case 2 (met at tt and ss_cold, missed at ff_hot).

@@ -49,58 +49,48 @@ sky130_fd_sc_hd (`doc/blocks/calibration_flow.md`). `doc/datasheet.md` is the da
 
 ## Results
 
-The whole `.ci/run` on a clean clone of commit 89ed46c was green and printed SIGNOFF OPEN for both
-configurations, with everything open on the pending list (`doc/results.md` has its table). Its whole-core
-figures simulate the extracted power stage with the other blocks as schematics. oxide_stress is met at
-tt and ss_cold and missed at ff_hot (2.125 V against 1.98 V). Its other figures: efficiency 60.25% worst (73.9% at
-tt), digital power 9.35 uW at tt, start-up 29.9 us, smallest non-overlap gap 3.33 ns. That run took 51 min 15 s and
-191 CPU-minutes, and the last one, of f1c1b9b, gave the same table in 47 min 34 s and 177 CPU-minutes, both over
-the 150 allowed; CPU time on the machine that ran them moved by up to two times from hour to hour
-(`doc/simulation.md`). The table below is the earlier signed-off run of 7ab61bc.
-
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole
-`.ci/run` on a clean clone of commit 7ab61bc, which took 20 min 16 s on eight cores and 121.6 CPU-minutes. Every
-whole-core figure simulates the power stage as drawn and extracted (capacitance only), with the other blocks as
-schematics and estimated wire loads between them. signoff prints these rows as met "on the schematic", because not
-every block is drawn yet. gamut_rail signs off (SIGNOFF PASS). power_stage stays OPEN, because signoff holds its one
-row until the other blocks are drawn. The whole table and the planted faults are in `doc/results.md`, and what is
-still open is in `signoff/pending`.
+`.ci/run` on a clean clone of commit 82f454d, which was green (`doc/results.md` has the whole table and its time).
+Every whole-core figure simulates the power stage as drawn and extracted (capacitance only), with the other blocks
+as schematics and estimated wire loads between them, so signoff prints them as met "on the schematic". Both
+configurations print SIGNOFF OPEN: oxide_stress is missed at ff_hot, its new fault is held open while it is, and
+signoff holds the stage's row until the other blocks are drawn (`signoff/pending`).
 
 | Row | Figure | Limit | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical | 139.6 mV window margin | at least 0 | tt | met |
-| function_corners | 137.5 mV window margin | at least 0 | ss_cold | met |
-| startup_time | 31.5 us to done with Vout1 held above 0.95 V | at most 50 us | ff_hot | met |
-| vout1_low | 1.136 V | at least 0.95 V | ff_hot, Vin 0.6 V | met |
+| function_typical | 141.6 mV window margin | at least 0 | tt | met |
+| function_corners | 139.7 mV window margin | at least 0 | ss_cold | met |
+| startup_time | 30.9 us to done with Vout1 held above 0.95 V, counted from the enable edge | at most 50 us | ff_hot | met |
+| vout1_low | 1.138 V | at least 0.95 V | ff_hot, Vin 0.6 V | met |
 | vout1_high | 1.475 V | at most 1.60 V | ff_hot, Vin 1.0 V | met |
-| vout2_low | 0.367 V | at least 0.25 V | ss_cold, Vin 0.8 V | met |
-| vout2_high | 0.583 V | at most 0.80 V | ss_cold, Vin 0.6 V | met |
-| efficiency | 62.3% (75.3% at tt, 78.3% at ss_cold) | at least 50% | ff_hot, Vin 0.8 V | met |
-| efficiency_stretch | 75.3% | at least 65% | tt, Vin 0.8 V | met (stretch) |
-| ripple | 10.8 mV | at most 50 mV | ff_hot, Vin 0.6 V | met |
-| digital_power | 8.13 uW | at most 10 uW | tt | met |
-| comparator_offset | 6.49 mV sigma, 40 samples | at most 10 mV | tt | met |
-| model_agreement | 4.47 mV (4.0 to 4.5 mV over the corners) | at most 20 mV | tt | met |
+| vout2_low | 0.368 V | at least 0.25 V | ss_cold, Vin 0.8 V | met |
+| vout2_high | 0.586 V | at most 0.80 V | ss_cold, Vin 0.6 V | met |
+| efficiency | 60.3% (73.9% at tt) | at least 50% | ff_hot, Vin 0.8 V | met |
+| efficiency_stretch | 73.9% | at least 65% | tt, Vin 0.8 V | met (stretch) |
+| ripple | 10.4 mV | at most 50 mV | ss_cold, Vin 1.0 V | met |
+| digital_power | 9.32 uW | at most 10 uW | tt | met |
+| comparator_offset | 6.43 mV sigma, 40 samples | at most 10 mV | tt | met |
+| model_agreement | 5.98 mV | at most 20 mV | tt | met |
 | calibration_window_stretch | 0 steps of 41 | 0 | every corner | met (stretch) |
 | logic_bench | 0 failures of 152 cases | 0 | one run | met |
 | logic_reset | 0 unknown outputs | 0 | one run | met |
 | flow_slack_slow | 0.780 ns | at least 0 | ss_100C_1v60, 5% derate | met |
 | flow_slack_fast | 0.213 ns | at least 0 | ff_n40C_1v95, 5% derate | met |
 | flow_route | 0 violations | 0 | one run | met |
-| comparator_trip (own row) | 4.8 mV above 1.05 V | within 30 mV | ff_hot | met |
-| clock_count (own row) | 0.08 ns period error | at most 5 ns | tt | met |
-| nonoverlap (own row) | 3.26 ns smallest gap, 20 samples a corner | at least 1 ns | ff_hot | met |
+| oxide_stress (own row) | 2.120 V (1.943 V at tt, 1.744 V at ss_cold) | at most 1.98 V | ff_hot, forced High | missed, pending |
+| oxide_stress_typical (own row) | 1.943 V | at most 1.98 V | tt, forced High | met |
 | switch_resistance (own row) | 2.19 kOhm (984 Ohm at tt) | at most 3 kOhm | ss_cold | met |
-| stage_efficiency (power_stage) | 62.3% (75.3% at tt) | at least 50% | ff_hot | met, held open by signoff until the other blocks are drawn |
+| comparator_trip (own row) | 4.8 mV above 1.05 V | within 30 mV | ff_hot | met |
+| clock_count (own row) | 0.07 ns period error | at most 5 ns | tt | met |
+| nonoverlap (own row) | 2.03 ns smallest gap, 20 samples a corner | at least 1 ns | ss_cold | met |
+| stage_efficiency (power_stage) | 60.3% (76.8% at ss_cold) | at least 50% | ff_hot | met, held open by signoff until the other blocks are drawn |
 
 The steady bench takes its decisions from the core's own comparator. It picks High at 0.5 MHz for Vin 0.6 V and
-Normal at 0.5 MHz for 0.8 and 1.0 V at every corner, and the startup bench's logic ends on the same pick at all nine
-points (`doc/calibration_picks.md`, `make picks`). In that sweep (startup bench at nine points on commit df7bc44,
-extracted stage, other blocks schematic) start-up takes 27 to 32 us at Vin 0.8 and 1.0 V and 55 to 63 us at Vin
-0.6 V, where the logic must also try High. Every bench that hangs on a decision or a count runs at reltol 1e-4 with KLU, which
-`doc/simulation.md` compares with a ten times tighter reltol.
+Normal at 0.5 MHz for 0.8 and 1.0 V at every corner, and `doc/calibration_picks.md` (`make picks`) compares the
+startup bench's logic with it at all nine points. Every bench that hangs on a decision or a count runs at reltol
+1e-4 with KLU, which `doc/simulation.md` compares with a ten times tighter reltol.
 
-The model agrees with the transistors within 4.5 mV on Vout1 at Vin 0.8 V at every corner, and within about a point
+The model agrees with the transistors within 6 mV on Vout1 at Vin 0.8 V at every corner, and within about a point
 on efficiency at Vin 0.8 and 1.0 V (`doc/datasheet.md` has its losses, output impedance and the calibration's picks
 over Vin).
 

@@ -56,22 +56,22 @@ The transistors pick the same at Vin 0.6, 0.8 and 1.0 V at every corner, both in
 
 ## Specification
 
-Every row of the specification and the project's own rows, from the whole `.ci/run` on a clean clone of commit 89ed46c (`doc/results.md` has signoff's own table). signoff prints these rows as met on the schematic, because the blocks other than the power stage are not drawn.
+Every row of the specification and the project's own rows, from the whole `.ci/run` on a clean clone of commit 82f454d (`doc/results.md` has signoff's own table). signoff prints these rows as met on the schematic, because the blocks other than the power stage are not drawn.
 
 | Row | Limit | Figure | Worst corner | Margin | Source |
 |---|---|---|---|---|---|
 | function_typical, both outputs in their windows, Normal 2 MHz, Vin 0.8 V | at least 0 mV | 141.6 mV | tt | 141.6 mV | transistors, extracted stage |
-| function_corners, the same at every corner | at least 0 mV | 139.8 mV | ss_cold | 139.8 mV | transistors, extracted stage |
-| startup_time, Vin 0.8 V | at most 50 us | 29.9 us | ff_hot | 20.1 us | whole circuit with the logic, extracted stage |
-| vout1_low, Vin 0.6, 0.8 and 1.0 V | at least 0.95 V | 1.135 V | ff_hot, Vin 0.6 V | 185 mV | transistors, extracted stage |
+| function_corners, the same at every corner | at least 0 mV | 139.7 mV | ss_cold | 139.7 mV | transistors, extracted stage |
+| startup_time, Vin 0.8 V, counted from the enable edge with Vout1 at 0 V | at most 50 us | 30.9 us | ff_hot | 19.1 us | whole circuit with the logic, extracted stage |
+| vout1_low, Vin 0.6, 0.8 and 1.0 V | at least 0.95 V | 1.138 V | ff_hot, Vin 0.6 V | 188 mV | transistors, extracted stage |
 | vout1_high | at most 1.60 V | 1.475 V | ff_hot, Vin 1.0 V | 125 mV | transistors, extracted stage |
 | vout2_low | at least 0.25 V | 0.368 V | ss_cold, Vin 0.8 V | 118 mV | transistors, extracted stage |
 | vout2_high | at most 0.80 V | 0.586 V | ss_cold, Vin 0.6 V | 214 mV | transistors, extracted stage |
-| efficiency, Vin 0.8 V | at least 50% | 60.25% | ff_hot | 10.25 points | transistors, extracted stage |
-| ripple on Vout1 | at most 50 mV | 10.9 mV | ff_hot, Vin 0.6 V | 39.1 mV | transistors, extracted stage |
-| digital_power, 2 MHz | at most 10 uW | 9.35 uW | tt | 0.65 uW | transistors (schematic blocks) |
+| efficiency, Vin 0.8 V | at least 50% | 60.32% | ff_hot | 10.32 points | transistors, extracted stage |
+| ripple on Vout1 | at most 50 mV | 10.4 mV | ss_cold, Vin 1.0 V | 39.6 mV | transistors, extracted stage |
+| digital_power, 2 MHz | at most 10 uW | 9.32 uW | tt | 0.68 uW | transistors (schematic blocks) |
 | comparator_offset, sigma of 40 samples | at most 10 mV | 6.43 mV | tt | 3.57 mV | schematic |
-| model_agreement, Vout1 at Vin 0.8 V | at most 20 mV | 5.38 mV | tt | 14.6 mV | model against transistors, extracted stage |
+| model_agreement, Vout1 at Vin 0.8 V | at most 20 mV | 5.98 mV | tt | 14.0 mV | model against transistors, extracted stage |
 | efficiency_stretch (stretch) | at least 65% | 73.9% | tt | 8.9 points | transistors, extracted stage |
 | calibration_window_stretch (stretch) | 0 steps | 0 steps | every corner | met | model |
 | logic_bench | 0 failures | 0 of 152 cases | one run | met | RTL in Icarus, model around it |
@@ -79,14 +79,14 @@ Every row of the specification and the project's own rows, from the whole `.ci/r
 | flow_slack_slow | at least 0 ns | 0.780 ns | ss_100C_1v60 | 0.780 ns | routed logic, 5% derate |
 | flow_slack_fast | at least 0 ns | 0.213 ns | ff_n40C_1v95 | 0.213 ns | routed logic, 5% derate |
 | flow_route | 0 violations | 0 | one run | met | detailed router |
-| oxide_stress (own row), the first 2 us after enable | at most 1.98 V | 2.125 V | ff_hot, from discharged outputs | missed by 0.145 V; on the pending list | transistors, extracted stage |
-| oxide_stress_typical (own row), the same at tt | at most 1.98 V | 1.948 V | tt, from discharged outputs | 32 mV | transistors, extracted stage |
+| oxide_stress (own row), three cases (start-up, re-enable, High forced at Vin 0.8 V) | at most 1.98 V | 2.120 V | ff_hot, High forced | missed by 0.140 V; on the pending list | transistors, extracted stage |
+| oxide_stress_typical (own row), the same at tt | at most 1.98 V | 1.943 V | tt, High forced | 37 mV | transistors, extracted stage |
 | switch_resistance (own row) | at most 3 kOhm | 2.19 kOhm | ss_cold | 0.81 kOhm | transistors, extracted stage |
 | switch_resistance_typical (own row) | at most 3 kOhm | 0.98 kOhm | tt | 2.02 kOhm | transistors, extracted stage |
 | comparator_trip (own row) | within 30 mV of 1.05 V | 4.8 mV | ff_hot | 25.2 mV | schematic |
-| clock_count (own row) | at most 5 ns | 0.09 ns | tt | 4.91 ns | transistors inside the core |
-| nonoverlap (own row), 20 samples a corner | at least 1 ns | 3.33 ns | ff_hot | 2.33 ns | transistors, extracted stage |
-| stage_efficiency (power stage) | at least 50% | 60.24% | ff_hot | 10.24 points | transistors, extracted stage; held open by signoff until the other blocks are drawn |
+| clock_count (own row) | at most 5 ns | 0.07 ns | tt | 4.93 ns | transistors inside the core |
+| nonoverlap (own row), 20 samples a corner | at least 1 ns | 2.03 ns | ss_cold | 1.03 ns | transistors, extracted stage |
+| stage_efficiency (power stage) | at least 50% | 60.34% | ff_hot | 10.34 points | transistors, extracted stage; held open by signoff until the other blocks are drawn |
 
 ## Losses at Vin 0.8 V
 
@@ -160,21 +160,22 @@ from the plates and rails that a High pick at Vin 0.65 V leaves, with enable low
 enable rises, which covers the start-up sequence and the first switching. Case 2 forces High at Vin 0.8 V and
 2 MHz from precharged plates, as a converter that has been running, for 2 us. The bench reports the largest
 gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device against the 1.98 V maximum of
-the digital supply. Figures from `signoff sim signoff/gamut_rail.toml stress` on commit caf1fa9 (schematic driver
-around the extracted stage):
+the digital supply. Figures from the whole `.ci/run` of commit 82f454d (schematic driver around the extracted
+stage):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0, start-up, Vin 1.0 V | 1.867 V | 1.699 V | see `doc/results.md` |
+| 0, start-up, Vin 1.0 V | 1.867 V | 1.699 V | 2.042 V |
 | 1, after a High pick, Vin 0.65 V | 1.867 V | 1.698 V | 2.042 V |
 | 2, High forced at Vin 0.8 V | 1.943 V | 1.744 V | 2.120 V |
-| lowest bottom plate, any case | -0.150 V | -0.146 V | -0.146 V (case 0) |
+| lowest bottom plate, any case | -0.150 V | -0.146 V | -0.147 V (case 0) |
 
 The row is met at tt and ss_cold and missed at ff_hot, where vdd is 1.98 V, the limit itself. The gates that face
 a bottom plate no longer set it: bgnd's on level and ser's PMOS off level come from vgate, bin's PMOS off level
 from vin, and ser's NMOS reaches vdd only after tin has lifted the plate. What remains is inside the bootstraps.
 In case 2 the bin bootstrap's turn-on signal, at vdd, faces a base that the cap's charge into the gate kicks below
-a bottom plate that bgnd leaves about 25 mV below ground. `doc/failures.md` records the attempts.
+a bottom plate that bgnd leaves about 25 mV below ground. In cases 0 and 1 the tin bootstrap's hold, at vdd, faces
+its gate while the same kick carries base and hold below the plate. `doc/failures.md` records the attempts.
 
 ### Gate rail
 

@@ -1,5 +1,52 @@
 # Sign-off table
 
+## Whole .ci/run of commit 82f454d
+
+Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit
+82f454d (the driver with its gate levels below vdd, the clock generator's start wait and the stress bench's three
+cases), with an empty HOME and at most four simulations at once. Up to eight design simulations of this session ran
+beside it, so its time is not a clean measurement: 75 min 53 s wall and 239.1 CPU-minutes (14,222 s user, 123 s
+system). Whole-core rows simulate the extracted power stage with the other blocks as schematics. It was green and
+printed SIGNOFF OPEN for both configurations, because everything that failed is on the pending list: oxide_stress
+misses at ff_hot (2.1199 V, case 2), the new gate-level fault is held open while it does, and the stage's row is held
+until the other blocks are drawn. The other five faults were caught, the wrong-plate fault among them, by the forced
+High case of oxide_stress_typical.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Both outputs inside their windows, Normal at 2 MHz, Vin 0.8 V, typical (whole core, transistors) | at least 0 | 141.58 | mV | tt | 141.58 | 141.58 | met on the schematic |
+| Both outputs inside their windows, Normal at 2 MHz, Vin 0.8 V, every corner (whole core, transistors) | at least 0 | 139.74 | mV | ss_cold | 139.74 | 142.34 | met on the schematic |
+| From discharged outputs at Vin 0.8 V, done is high and Vout1 holds above 0.95 V (whole circuit, transistors) | at most 50 | 30.888 | us | ff_hot | 29.389 | 30.888 | met on the schematic |
+| Vout1 lowest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at least 0.95 | 1.1382 | V | ff_hot vin=0.6 | 1.1382 | 1.4675 | met on the schematic |
+| Vout1 highest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at most 1.6 | 1.4751 | V | ff_hot vin=1.0 | 1.1485 | 1.4751 | met on the schematic |
+| Vout2 lowest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at least 0.25 | 0.36757 | V | ss_cold vin=0.8 | 0.36757 | 0.5777 | met on the schematic |
+| Vout2 highest value at Vin 0.6, 0.8 and 1.0 V (transistors, extracted stage) | at most 0.8 | 0.58578 | V | ss_cold vin=0.6 | 0.37537 | 0.58578 | met on the schematic |
+| Output power over PV-terminal plus digital-supply power at Vin 0.8 V (transistors, extracted) | at least 50 | 60.32 | % | ff_hot vin=0.8 | 60.32 | 76.89 | met on the schematic |
+| Vout1 ripple, peak to peak, at Vin 0.6, 0.8 and 1.0 V (transistors, extracted) | at most 50 | 10.37 | mV | ss_cold vin=1.0 | 7.085 | 10.37 | met on the schematic |
+| Digital-supply power with 2 MHz switching (transistors) | at most 10 | 9.3238 | uW | tt | 9.3238 | 9.3238 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, sigma of 40 fixed-seed mismatch samples (transistors) | at most 10 | 6.4336 | mV | tt, sigma of 40 samples | 6.4336 | 6.4336 | met on the schematic |
+| Model against transistors, average steady-state Vout1 at Vin 0.8 V (model) | at most 20 | 5.9779 | mV | tt | 5.3745 | 5.9779 | met on the schematic |
+| Efficiency at Vin 0.8 V, typical (transistors, extracted) | at least 65 | 73.89 | % | tt vin=0.8 | 73.89 | 73.89 | met on the schematic (stretch) |
+| Vin steps of 10 mV from 0.6 to 1.0 V where the calibrated outputs leave their windows (model) | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic (stretch) |
+| Self-checking cocotb bench of the calibration logic around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs still unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup and hold slack of the routed logic at the slow Liberty corner, 5% derate | at least 0 | 0.7796 | ns | tt | 0.7796 | 0.7796 | met |
+| Worst setup and hold slack of the routed logic at the fast Liberty corner, 5% derate | at least 0 | 0.2134 | ns | tt | 0.2134 | 0.2134 | met |
+| Violations left after detailed routing of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Largest gate-to-source or gate-to-drain voltage of any power-stage or bootstrap device: start-up from discharged outputs at Vin 1.0 V, enable rising with Vout1 at 0 V (case 0), re-enable 0.2 us after a High pick at Vin 0.65 V (case 1), each over the first 4 us after enable rises, and High forced at Vin 0.8 V and 2 MHz from precharged plates over 2 us (case 2), every corner; the limit is the digital supply's maximum | at most 1.98 | 2.1199 | V | ff_hot stress_case=2 | 1.698 | 2.1199 | missed on the schematic |
+| oxide_stress at the typical corner, all three cases | at most 1.98 | 1.9432 | V | tt stress_case=2 | 1.8673 | 1.9432 | met on the schematic |
+| Worst on-resistance of any power-stage switch with its driver, over its node range | at most 3000 | 2188 | Ohm | ss_cold | 467.98 | 2188 | met on the schematic |
+| switch_resistance at the typical corner | at most 3000 | 984.49 | Ohm | tt | 984.49 | 984.49 | met on the schematic |
+| Comparator trip point on Vout1 against 1.05 V, no mismatch, at every corner, so that calibration can still see 'below' when slow and cold | at least -30, at most 30 | 4.8054 | mV | ff_hot | -0.15246 | 4.8054 | met on the schematic |
+| Worst period error of ph0 and the logic clock inside the core, every corner; a miscount moves a period by a whole 125 ns input clock | at most 5 | 0.07 | ns | tt | 0.01 | 0.07 | met on the schematic |
+| Shortest gap between one power switch turning off and the next turning on at the same plate, each switch at its own threshold, Normal and High at 2 MHz, 20 fixed-seed mismatch samples at every corner (transistors) | at least 1 | 2.0338 | ns | ss_cold sample 16 | 2.0338 | 4.8411 | met on the schematic |
+
+power_stage, the same run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output power over PV-terminal plus digital-supply power at Vin 0.8 V, extracted power stage | at least 50 | 60.34 | % | ff_hot vin=0.8 | 60.34 | 76.78 | met on the schematic |
+
 ## Whole .ci/run of commit f1c1b9b
 
 A whole `.ci/run` on a clean clone of commit f1c1b9b (the review's mends after 89ed46c: the switch bench without its
