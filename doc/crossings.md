@@ -14,17 +14,18 @@ shortest bench was run once at each of them with `make crossings` (`tools/record
 
 ## Clock generator
 
-Every crossing counts right and keeps its phases apart (the clock bench on the mended generator).
+Every crossing counts right and keeps its phases apart. Clock bench on commit 797420e (`make crossings`, clock part,
+with the start wait).
 
-| Crossing | Dead time (ns) | Phase period (us) | Periods at /2 and /4 (us) | Overlap (ns) | Clock power at 2 MHz (uW) |
-|---|---|---|---|---|---|
-| ss_hot | 8.81 to 9.06 | 0.500 | 1.000, 2.000 | 0 | 1.99 |
-| ff_cold_low | 4.83 to 5.10 | 0.500 | 1.000, 2.000 | 0 | 2.23 |
-| ff_hot_low | 5.90 to 6.07 | 0.500 | 1.000, 2.000 | 0 | 2.43 |
-| ss_passives_fast | 7.51 to 7.80 | 0.500 | 1.000, 2.000 | 0 | 2.15 |
-| ff_passives_slow | 4.04 to 4.18 | 0.500 | 1.000, 2.000 | 0 | 3.85 |
+| Crossing | Dead time (ns) | Phase period (us) | Periods at /2 and /4 (us) | Overlap (ns) | Start wait (us) | Clock power at 2 MHz (uW) |
+|---|---|---|---|---|---|---|
+| ss_hot | 8.81 to 9.12 | 0.500 | 1.000, 2.000 | 0 | 1.748 | 2.01 |
+| ff_cold_low | 4.89 to 5.11 | 0.500 | 1.000, 2.000 | 0 | 1.747 | 2.25 |
+| ff_hot_low | 5.93 to 6.11 | 0.500 | 1.000, 2.000 | 0 | 1.747 | 2.49 |
+| ss_passives_fast | 7.51 to 7.82 | 0.500 | 1.000, 2.000 | 0 | 1.748 | 2.17 |
+| ff_passives_slow | 4.00 to 4.20 | 0.500 | 1.000, 2.000 | 0 | 1.746 | 3.91 |
 
-The dead time stays inside 3 to 10 ns, with ss_hot the longest at 9.06 ns.
+The dead time stays inside 3 to 10 ns, with ss_hot the longest at 9.12 ns.
 
 ## Comparator and sense divider
 
@@ -50,20 +51,24 @@ input delay of above (Calibration logic flow, Constraints).
 
 ## Switches and non-overlap
 
-The switch bench (with its driver and the extracted stage) and the non-overlap bench (nominal devices, no mismatch)
-were run after the solver change of the switch bench.
+The switch bench (with its driver and the estimated wire loads) and the non-overlap bench (nominal devices, no
+mismatch), on the driver with its gate levels below vdd (commit 797420e, `make crossings`, switch and non-overlap
+parts).
 
-| Crossing | Worst switch (Ohm) | Which | tin / bin (Ohm) | Worst stress (V) | Smallest gap (ns) |
-|---|---|---|---|---|---|
-| ss_hot | 1564 | tout2 | 475 / 465 | 1.661 | 8.32 |
-| ff_cold_low | 876 | tout1 | 273 / 270 | 1.662 | 4.53 |
-| ff_hot_low | 716 | ser | 334 / 330 | 1.644 | 5.57 |
-| ss_passives_fast | 2188 | tout2 | 360 / 356 | 1.697 | 6.99 |
-| ff_passives_slow | 468 | ser | 280 / 276 | 2.001 | 3.78 |
+| Crossing | Worst switch (Ohm) | Which | tin / bin (Ohm) | Worst stress (V) | Smallest gap (ns) | Where |
+|---|---|---|---|---|---|---|
+| ss_hot | 1564 | tout2 | 471 / 461 | 1.688 | 8.63 | b1, bin off then bgnd on |
+| ff_cold_low | 876 | tout1 | 271 / 269 | 1.683 | 0.019 | t3, ser_1 off then ser_1 on |
+| ff_hot_low | 716 | ser | 332 / 328 | 1.678 | 5.74 | b3, bgnd off then bin on |
+| ss_passives_fast | 2188 | tout2 | 358 / 353 | 1.700 | 4.18 | b1, bin off then bgnd on |
+| ff_passives_slow | 468 | ser | 278 / 275 | 2.042 | 3.85 | b2, bgnd off then bin on |
 
-Every crossing meets switch_resistance (3 kOhm) and keeps the gap above 3.7 ns. At ff_passives_slow the stress
-figure is 2.001 V, as at ff_hot: it is the Miller bump on one inner node of the bootstrap cell at a 1.98 V supply,
-the same as an ordinary inverter output there (logic_v 2.03 V).
+Every crossing meets switch_resistance (3 kOhm). The non-overlap bench reads 0.019 ns at ff_cold_low, and that
+figure is one switch, ser_1, crossing its own threshold twice: its gate rises slowly by design while tin lifts the
+floating plates, and for a moment the plate gains on the gate. No two switches conduct together there, but the
+bench counts every stretch with no switch on, so the case is listed on the pending list rather than mended. At
+ff_passives_slow the stress figure of the switch bench is 2.042 V, as at ff_hot: it counts inner nodes of the
+bootstrap cell at a 1.98 V supply, where ordinary inverter outputs reach 2.09 V (logic_v).
 
 ## Whole core
 
