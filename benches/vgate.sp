@@ -1,7 +1,7 @@
 * gamut-rail vgate bench: gate rail from an empty reservoir, then the bgnd and ser load at 2 MHz
 
-* signoff supplies only the subcircuits under a listed cell, and drv_vgate is not yet under
-* switch_driver, so we take it from the file
+* signoff supplies only the cells that a deck instantiates, and this deck instantiates the rail
+* alone, so it takes drv_vgate from the driver's file
 .include ../netlist/switch_driver.spice
 
 .param vdd=1.8
