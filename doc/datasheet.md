@@ -187,7 +187,7 @@ three diode-connected nfet_01v8 keep vgate at least 0.24 V under vdd at ff_hot w
 rests at 1.346, 1.535 and 1.739 V. From an empty reservoir the rail follows vdd up and is within 20 mV of its
 level when vdd arrives (settling 1.0 to 1.1 us after vdd reaches 90% on a 10 us ramp). These are schematic
 figures of the rail with a model of its load, from `signoff sim tools/records.toml vgate` at tt, ss_cold and
-ff_hot on commit 00589e4. The rail was not yet rerun inside the whole driver.
+ff_hot on commit 797420e. The deck runs the rail cell with a model of its load, not inside the whole driver.
 
 ## Operating limits
 
