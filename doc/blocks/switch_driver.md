@@ -1,6 +1,19 @@
 # Switch driver
 
-The switch driver (`netlist/switch_driver.spice`) turns the four clock phases into the 44 gate signals of the power stage. A router decides from the phase and the mode which switches are on, tapered inverters drive the gates, and the NMOS gates of tin and bin are driven by bootstrap cells that hold them about 0.85 vdd above the switch's own plate while they are on. Without the bootstrap, a transmission gate passing vin at ss_cold (1.62 V, 0 C) sits in the dead zone between its two thresholds and reached 16.3 kOhm near 0.9 V. With it, no switch is above 2.4 kOhm at any corner.
+The switch driver (`netlist/switch_driver.spice`) turns the four clock phases into the 44 gate signals of the power stage. Each flying capacitor has its own lane (`drv_lane`), and the four lanes are one subcircuit instanced four times, each given the phases rotated so that its pins carry the roles of its own capacitor. A router in the lane decides from the phases and the mode which switches are on, and its last stages drive the gates. The NMOS gates of tin and bin are driven by bootstrap cells that hold them about 0.85 vdd above the switch's own plate while they are on. Without the bootstrap, a transmission gate passing vin at ss_cold (1.62 V, 0 C) sits in the dead zone between its two thresholds and reached 16.3 kOhm near 0.9 V.
+
+The gates that face a bottom plate swing to levels below vdd, because at ff_hot vdd is 1.98 V, the oxide's own limit, and a bottom plate can sit a little below ground after bgnd opens.
+
+| Gate | Low | High | Last stage |
+|---|---|---|---|
+| g_bgnd (on when high) | vss | vgate | drv_inv_bgnd, PMOS source and n-well on vgate |
+| gb_ser (off when high) | vss | vgate | drv_inv_low on vgate |
+| gb_bin (off when high) | vss | vin | drv_inv_vin on vin, 2 um PMOS |
+| g_ser (on when high) | vss | vdd, about 2 ns after the phase edge | drv_inv_late, weak pull-up, so tin lifts the floating bottom plate first |
+| tin and bin NMOS | base | plate + about 0.85 vdd | bootstrap |
+| every other gate | vss | vdd | drv_inv2 |
+
+vgate is made inside the driver (`drv_vgate`): a diode-connected 160 um nfet_01v8_lvt from vdd, two stacks of three diode-connected nfet_01v8 as a bleed that holds it at least 0.24 V under vdd at ff_hot with no switching, and a 3.6 pF MIM reservoir. It averages 1.12 V at ss_cold, 1.38 V at tt and 1.67 V at ff_hot while the driver switches at 2 MHz (`doc/datasheet.md`, "Gate rail"). An inverter whose PMOS source and n-well sit on a lower rail reads a vdd-level input without a level shifter, because an input at vdd turns its PMOS fully off. The reverse is never used: no gate powered from vdd reads a node at vgate or vin.
 
 ## Ports
 
@@ -8,40 +21,37 @@ The switch driver (`netlist/switch_driver.spice`) turns the four clock phases in
 |---|---|---|
 | ph3 ph2 ph1 ph0 | in | non-overlapping phases from the clock generator |
 | mode | in | 0 for Normal (3/2, 1/2), 1 for High (2, 1) |
-| enable | in | 0 opens every phase switch, then empties the flying capacitors and brings Vout1 to vin (below) |
+| run | in | from the clock generator: low while enable is low and for about 1.75 us after each rise. 0 opens every phase switch, then empties the flying capacitors and brings Vout1 towards vin |
+| vin | supply | bin's PMOS gate level |
 | t0 to t3, b0 to b3 | in | the plates, the reference level of each bootstrap cell (t_i for tin_i, b_i for bin_i) |
 | vdd, vss | supply | digital supply (vdd_driver in the core) |
 | g_\<switch\>_\<i\> | out | NMOS gates, active high (20 lines, bgnd included) |
 | gb_\<switch\>_\<i\> | out | PMOS gates, active low (20 lines) |
 
-The plates replaced vin as the bootstrap's reference. The core connects them to the stage's plate nets. `benches/switch.sp`, `benches/supply.sp` and `benches/nonoverlap.sp` place the driver by itself, and the supply bench ties all eight to one held node, so that the cells' draw shows apart.
-
 ## Router
 
-Each phase is first gated with enable (pe_p and its complement peb_p). Capacitor i takes role (p - i) mod 4 in phase p, so each switch is on in the phases listed below, and the router ORs them.
+Each phase is first gated with run (pe_p and its complement peb_p). Capacitor i takes role (p - i) mod 4 in phase p, so each switch is on in the roles listed below, and the lane ORs them.
 
-| Switch | On in roles | Gate logic |
+| Switch | On in roles | Order |
 |---|---|---|
-| tin_i | 0, and 2 in High | NAND3 of peb for role 0, NAND(mode, pe for role 2) and precharge_b; the NMOS waits for g_bgnd in High |
-| ser_i | 0, Normal only | NAND(mode_b, pe for role 0), or empty |
-| bin_i | 1 | pe for role 1 |
-| tout1_i | 1 | pe for role 1, or precharge |
-| tout2_i | 3 | pe for role 3 and g_bgnd |
-| bgnd_i | 2 and 3, and 0 in High | NAND3 of peb for roles 2 and 3 with NAND(mode, pe for role 0) |
+| tin_i | 0, and 2 in High | in High the NMOS waits for bgnd |
+| ser_i | 0, Normal only, and the start-up sequence | the NMOS gate rises slowly, after tin |
+| bin_i | 1 | |
+| tout1_i | 1, and the start-up sequence | |
+| tout2_i | 3 | waits for bgnd |
+| bgnd_i | 2 and 3, and 0 in High | |
 
-A switch that stays on across a phase boundary (bgnd, tin in High) dips for the dead time, which costs a little gate charge. Gates of 10 to 20 fF are driven by drv_inv2 (0.84/1.68 um), the series links and bgnd by the minimum inverter.
+A switch that stays on across a phase boundary (bgnd, tin in High) dips for the dead time, which costs a little gate charge.
 
-### Order within a phase
+The interlocks read a vdd-level copy of bgnd's command (bgnd_copy), made by an inverter with a weak pull-up (0.42/1 um) so that it rises later than the loaded gate on vgate. In High, tin's NMOS closes only once the copy is high, because a top plate coming from Vout1 at about 2 Vin must be back near vin before the plate-referenced bootstrap lifts the gate over it. tout2 waits for the same copy, so that the bottom plate is grounded before the capacitor meets Vout2. Turn-off is not held, so the dead time between phases is unchanged.
 
-Two switches wait for bgnd's own gate. tout2 closes only once g_bgnd is high (NAND of its role's pe with g_bgnd), so that the bottom plate is grounded before the capacitor meets Vout2. In High, tin waits for g_bgnd too (a NOR of mode_b and g_bgnd holds it), because a top plate coming from Vout1 at about 2 Vin must be back below vin before the plate-referenced bootstrap lifts the gate over it. Turn-off is not held, so the dead time between phases is unchanged. Rising-edge delays did the same at first, but eight of them switching every cycle added about 1.9 uW at 2 MHz.
+### Start-up sequence
 
-### Enable low
-
-While enable is low the driver runs two steps. drv_rise_delay passes a falling edge at once and a rising edge about 1 ns late (two inverters of 0.42/1 um into a NAND). After two such delays (empty), every ser closes, so each pair of capacitors (0 with 2, 1 with 3) discharges around its own series loop. No bgnd closes then, because a loop grounded through bgnd drove a bottom plate to -0.25 V with its discharge current. After a third delay (precharge), every tin and tout1 closes, which holds the empty capacitors at vin and charges Vout1 to vin. At the next start no capacitor holds more than Vin across a series pair, and no role-1 phase can charge a capacitor backwards into a Vout1 below Vin, which had put top plates 0.28 V below ground. Both steps end within a few gate delays of enable rising, while the clock generator's ring starts about one logic clock later. The datasheet asks for enable low for at least 1 us.
+While run is low the driver runs two steps. drv_rise_delay passes a falling edge at once and a rising edge about 1 ns late (two inverters of 0.42/1 um into a NAND). After two such delays (empty), every ser closes, so each pair of capacitors (0 with 2, 1 with 3) discharges around its own series loop. No bgnd closes, because a loop grounded through bgnd drove a bottom plate to -0.25 V with its discharge current. After a third delay (precharge), every tin and tout1 closes, which holds the empty capacitors at vin and charges Vout1 towards vin. The clock generator keeps run low for about 1.75 us after each rise of enable, so the sequence also runs when enable is high at power-up or after a short low pulse.
 
 ## Bootstrap
 
-Each tin and bin NMOS gate has its own cell, drv_bootstrap, with a 7 x 7 um MIM cap (102 fF). The cell follows the switch's own plate (t_i for tin, b_i for bin), which is the switch's lower terminal while it conducts. An earlier form followed vin, and during the start-up inrush, with the plate held far below vin, it put 2.30 V from gate to plate on bin at ff_hot. The cell takes the router's on signal (tin_late_i for tin, pe for role 1 for bin) and makes its own complement.
+Each tin and bin NMOS gate has its own cell, drv_bootstrap, with a 7 x 7 um MIM cap (102 fF). The cell follows the switch's own plate (t_i for tin, b_i for bin), which is the switch's lower terminal while it conducts. An earlier form followed vin, and during the start-up inrush, with the plate held far below vin, it put 2.30 V from gate to plate on bin at ff_hot. The cell takes the router's on signal (tin_late for tin, pe for role 1 for bin) and makes its own complement.
 
 | Node | Off | On |
 |---|---|---|
@@ -51,17 +61,11 @@ Each tin and bin NMOS gate has its own cell, drv_bootstrap, with a 7 x 7 um MIM 
 | hold (pass-device gate) | vdd | base |
 | mid (cascode node) | vss | about vdd - Vt |
 
-While the switch is off, xcharge (PMOS, gate on the switch gate) fills the cap to vdd, and xdischarge with xbase hold gate and base at vss. When on rises, xkick pulls hold to base, xpass connects the cap top to the gate, and xinput (gate on the switch gate) and xassist (gate on on) lift base to the plate, which carries the gate to about plate + 0.85 vdd. xfollow then keeps hold at base, so that xpass sees vdd at most. The cap against about 17 fF of gate load sets the 0.85. At turn-off, on falls first and xrelease pulls hold towards vdd. One inverter later, xbase pulls base to vss while xcascode and xdischarge pull the gate into base.
+While the switch is off, xcharge (PMOS, gate on the switch gate) fills the cap to vdd, and xdischarge with xbase hold gate and base at vss. When on rises, xkick pulls hold to base, xpass connects the cap top to the gate, and xinput (gate on the switch gate) and xassist (gate on on) lift base to the plate, which carries the gate to about plate + 0.85 vdd. xfollow then keeps hold at base, so that xpass sees vdd at most. At turn-off, on falls first and xrelease pulls hold towards vdd. One inverter later, xbase pulls base to vss while xcascode and xdischarge pull the gate into base. The gate discharges into base rather than vss, so the gate never falls below base.
 
-The gate discharges into base rather than vss. The gate then never falls below base, and the cap keeps the top no more than its own voltage above base. So every device of the cell sees at most the cap voltage during the edge, whichever of gate and base falls first. The cascode xcascode, with its gate on vdd, keeps the discharge path off the boosted gate while the switch is on.
+At ff_hot the cell sets the oxide_stress figure. Its turn-on signal, at vdd, faces base through xkick and xassist, and the cap's charge into the gate kicks base below its plate. With a bin plate that bgnd leaves about 25 mV below ground, that reads 2.120 V in the forced High case. Twelve attempts moved the devices that face base onto vgate and ordered the turn-on inside the cell (`doc/failures.md`). The best read 2.082 V and cost about 0.6 uW of digital power at tt, so the cell keeps its earlier form.
 
-xassist drives base from the first moment of turn-on. Without it base floats while the cap feeds the gate, and at ff_hot base and hold dipped to -0.5 V, which put 2.5 V across xrelease. A 0.42 um device still let base dip by 75 mV, so it is 0.6 um.
-
-The wells of xcharge and xpass sit on boost, so the cell needs an n-well of its own when it is drawn. The gate droops by 2.5 mV over 440 ns of on time at ff_hot, which covers the 500 ns phase at 0.5 MHz.
-
-### Cost
-
-At 2 MHz in the function bench the driver takes 5.13 uW at tt against 4.56 uW with plain gates, and the whole digital supply 7.96 uW against 7.38 uW. The cells also take charge from their plates, and so from vin. A cell alone, at tt and Vin 0.8 V, draws about 22 fC at turn-on, mostly the gate and base lift, and 18 fC at turn-off, where xinput is still on while xbase pulls base down. To pay for this, the bootstrapped NMOS of tin and bin were cut to 3 um and their PMOS to 2 um, which still leaves them under 400 Ohm at ss_cold.
+The wells of xcharge and xpass sit on boost, so the cell needs an n-well of its own when it is drawn.
 
 ## Power-stage sizes
 
@@ -101,6 +105,8 @@ The bootstrapped gates turn off 0.1 to 0.2 ns later than plain ones. With the cl
 
 ## Switch bench
 
+The bench names each bootstrap cell's nodes by lane (`xdriver.xlane0.xg_tin.boost` and so on).
+
 `benches/switch.sp` holds every plate, vin and both outputs with sources, each plate through its own ammeter, and drives the driver with four 2 MHz phases (2 ns edges through 100 Ohm, 5 ns dead time). The stage's estimated wire loads are included. Each step is a 1.02 us transient at reltol 1e-4 with KLU and a 5 ns largest step. The first period recharges every bootstrap cap, and the second is read. The plate of the switch under test sits 10 mV from its other terminal, and the current is averaged over the last 25 ns of its phase, so a switch is measured while it is really driven.
 
 | Steps | Switches | Node range |
@@ -114,6 +120,10 @@ The bootstrapped gates turn off 0.1 to 0.2 ns later than plain ones. With the cl
 The delays and the stress come from the tin and bin steps. A corner takes about 1 minute 45 s on one thread.
 
 ## Results
+
+The tables in this section and the two before it come from an earlier driver, before its bootstraps followed
+their plates and before the gate levels moved below vdd. The current driver's figures are in `doc/results.md` (whole
+run of commit 82f454d) and `doc/crossings.md`.
 
 `signoff sim signoff/gamut_rail.toml switch --corner tt,ss_cold` and `--corner ff_hot` (schematic, estimated wire loads):
 
