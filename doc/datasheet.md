@@ -127,19 +127,19 @@ model's ripple as an upper estimate.
 
 ## Start-up
 
-From enable to done with Vout1 held above 0.95 V, startup bench with the logic in the loop (whole circuit, extracted stage), from `make picks` on commit df7bc44:
+From the enable edge, with Vout1 at 0 V there, to done with Vout1 held above 0.95 V, startup bench with the logic in the loop (whole circuit, extracted stage), from `make picks` on commit ff2a5f4. The times include the start-up sequence of about 1.75 us before the ring starts.
 
 | Vin | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.6 V | 56.1 us | 55.1 us | 63.0 us |
-| 0.8 V | 29.1 us | 29.1 us | 31.5 us |
-| 1.0 V | 27.1 us | 27.1 us | 27.5 us |
+| 0.6 V | 56.4 us | 55.1 us | 62.9 us |
+| 0.8 V | 29.4 us | 29.6 us | 30.9 us |
+| 1.0 V | 27.4 us | 27.1 us | 27.4 us |
 
 startup_time holds it to 50 us at Vin 0.8 V only. At 0.6 V the logic must first see Normal time out (24 us) before it tries High.
 
 ![Start-up](datasheet/startup.png)
 
-*Start-up at Vin 0.8 V, tt, from the startup bench in the CI run of 89ed46c. Drawn by `tools/datasheet_plots.py`.*
+*Start-up at Vin 0.8 V, tt, from the startup bench in the CI run of 89ed46c, on the driver before its gate levels moved below vdd and before the start wait. Drawn by `tools/datasheet_plots.py`.*
 
 ## Comparator
 
