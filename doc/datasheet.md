@@ -52,7 +52,7 @@ The transistors pick the same at Vin 0.6, 0.8 and 1.0 V at every corner, both in
 
 ![Outputs and efficiency against Vin](datasheet/outputs_vs_vin.png)
 
-*Outputs and efficiency at the calibrated setting against Vin. Lines: the model at each corner, from its corner files (`make model-corners`). Points: the steady bench (transistors, extracted stage) in the CI run of 89ed46c. Drawn by `tools/datasheet_plots.py`.*
+*Outputs and efficiency at the calibrated setting against Vin. Lines: the model at each corner, from its corner files (the model bench of the CI run of 82f454d). Points: the steady bench (transistors, extracted stage) in the CI run of 82f454d. Drawn by `tools/datasheet_plots.py`.*
 
 ## Specification
 
@@ -139,7 +139,7 @@ startup_time holds it to 50 us at Vin 0.8 V only. At 0.6 V the logic must first 
 
 ![Start-up](datasheet/startup.png)
 
-*Start-up at Vin 0.8 V, tt, from the startup bench in the CI run of 89ed46c, on the driver before its gate levels moved below vdd and before the start wait. Drawn by `tools/datasheet_plots.py`.*
+*Start-up at Vin 0.8 V, tt, from the startup bench in the CI run of 82f454d. Vout1 follows Vin during the start-up sequence of the first 1.75 us, before the ring starts. Drawn by `tools/datasheet_plots.py`.*
 
 ## Comparator
 
