@@ -50,7 +50,8 @@ sky130_fd_sc_hd (`doc/blocks/calibration_flow.md`). `doc/datasheet.md` is the da
 ## Results
 
 The figures below come from `signoff run signoff/gamut_rail.toml` and `signoff/power_stage.toml` in a whole
-`.ci/run` on a clean clone of commit 82f454d, which was green (`doc/results.md` has the whole table and its time).
+`.ci/run` on a clean clone of commit 82f454d, which was green, and the run of c3ca95c gave the same table in 67 minutes
+and 226 CPU-minutes, over the 150 allowed (`doc/results.md` has the whole table and both runs' times).
 Every whole-core figure simulates the power stage as drawn and extracted (capacitance only), with the other blocks
 as schematics and estimated wire loads between them, so signoff prints them as met "on the schematic". Both
 configurations print SIGNOFF OPEN: oxide_stress is missed at ff_hot, its new fault is held open while it is, and

@@ -1,5 +1,17 @@
 # Sign-off table
 
+## Whole .ci/run of commit c3ca95c
+
+A whole `.ci/run` on a clean clone of commit c3ca95c (the circuit of 82f454d, with model corner files from that
+run's model bench, the picks and crossings records and docs), with an empty HOME, at most four simulations at once
+and nothing else running, was green, printed SIGNOFF OPEN for both configurations and gave a table equal in every
+figure to the one of 82f454d below, with the same faults caught and the same one held open. It took 66 min 59 s wall
+and 225.7 CPU-minutes (13,421 s user, 121 s system). The lone non-overlap deck (tt, sample 1, one thread, signoff's
+start-up file) took 43.5 and 38.8 CPU-seconds just before the run and 35.5 just after. Scaled to 30 s of that deck,
+the run would take about 174 CPU-minutes, still over the 150 allowed. The runs' own wall times, four at once, give the
+parts in seconds: startup 2,574, steady 2,155, non-overlap 2,100 (60 runs), function 1,112, model 969, stress 959
+(9 runs), switch 527, offset 492, and the faults 1,085 s of wall time.
+
 ## Whole .ci/run of commit 82f454d
 
 Written by `signoff run` (its spec/table.md), copied unchanged from a whole `.ci/run` on a clean clone of commit

@@ -252,3 +252,12 @@ The whole `.ci/run` of f1c1b9b, after the review's mends (no figure moved: its t
 47 min 34 s wall and 177.0 CPU-minutes (10,504 s user, 114 s system); the lone non-overlap deck took 20.8 and 20.7
 CPU-seconds just after it, against 27 s around the run of 89ed46c.
 
+## Cost of the gate levels and the start wait
+
+The whole run of c3ca95c took 225.7 CPU-minutes against 177 for f1c1b9b, with the reference deck at 35.5 to 43.5 s
+against 20.7 s then, so on the same machine speed the work grew by little, and most of the rise is this machine's
+speed on the day. What the work itself added: the stress bench now runs three cases over 4, 4 and 2 us instead of
+two over 3 us (959 s against 677), the startup bench counts from the enable edge and runs the 1.75 us start wait
+(2,574 s against 1,947), and the driver has 468 transistors against 446, the clock generator 419 against 359
+(the start wait's three flip-flops). The non-overlap bench fell from 2,442 to 2,100 s. No setting was changed.
+
