@@ -255,8 +255,9 @@ CPU-seconds just after it, against 27 s around the run of 89ed46c.
 ## Cost of the gate levels and the start wait
 
 The whole run of c3ca95c took 225.7 CPU-minutes against 177 for f1c1b9b, with the reference deck at 35.5 to 43.5 s
-against 20.7 s then, so on the same machine speed the work grew by little, and most of the rise is this machine's
-speed on the day. What the work itself added: the stress bench now runs three cases over 4, 4 and 2 us instead of
+against 20.7 s then. The reference deck now holds the new driver and clock generator, so it is not the same work as
+in that measurement, and the rise cannot be split into machine speed and work from these figures. What the work
+itself added: the stress bench now runs three cases over 4, 4 and 2 us instead of
 two over 3 us (959 s against 677), the startup bench counts from the enable edge and runs the 1.75 us start wait
 (2,574 s against 1,947), and the driver has 468 transistors against 446, the clock generator 419 against 359
 (the start wait's three flip-flops). The non-overlap bench fell from 2,442 to 2,100 s. No setting was changed.
