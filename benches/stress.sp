@@ -65,7 +65,8 @@ vground ground 0 0
 
 * The forced case starts as a converter that has been running: enable high from the operating
 * point, the clock generator's start wait already passed and the driver's start-up sequence held
-* at its start. The other cases start from the reset state of enable low.
+* at its start. The other cases start from the reset state of enable low, and their start-up
+* sequence, held at its start in the operating point too, begins a few nanoseconds into the run.
 .ic v(xcore.xclock.xfen.s1)={forced ? 0 : vdd} v(xcore.xclock.xfw1.s1)={forced ? 0 : vdd}
 .ic v(xcore.xclock.xfw2.s1)={forced ? 0 : vdd} v(xcore.xclock.xfw3.s1)={forced ? 0 : vdd}
 .ic v(xcore.xclock.xr0.s1)={vdd} v(xcore.xclock.xr1.s1)={vdd} v(xcore.xclock.xr2.s1)={vdd} v(xcore.xclock.xr3.s1)={forced ? vdd : 0}

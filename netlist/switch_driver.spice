@@ -68,8 +68,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 xp y a rail rail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at Vin 0.6 V and ss_cold it still lifts the gate past vin - vtp within the dead time
 .ends drv_inv_vin
 
-* ser's NMOS gate: fast off, slow on
-* The weak pull-up lets tin lift the floating bottom plate off ground before the link's gate
+* fast fall, slow rise: ser's NMOS gate, and the interlock copy of bgnd's gate
+* On ser the weak pull-up lets tin lift the floating bottom plate off ground before the link's gate
 * reaches vdd, so the gate never sits at vdd over a plate below ground.
 .subckt drv_inv_late a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -449,6 +449,13 @@ attempt 21, gained 38 mV over attempt 12 and cost 64 more devices and about 0.6 
 the design keeps attempt 12. In attempt 22 case 1 the first form of the latch also let bgnd close during the
 start-up sequence, and ser 1 read 2.22 V, which is why run low clears the latches.
 
+A latch that held bgnd through the dead time between roles 2 and 3 (and, in High, between roles 3 and 0) was also
+tried on the kept driver, to save about 0.4 uW of digital power. The non-overlap bench without mismatch read 4.74 ns
+at tt and 4.40 ns at ss_cold, but 0.386 ns at ff_hot, where bgnd_0 opened and closed again inside its stretch: the
+latch lost its state once with none of its inputs high. The same two gates alone in a small deck held their state at
+ff_hot, so the cause lies in the lane and was not found. The latch was taken out, and digital_power stays at
+9.32 uW at tt.
+
 ## Stress bench after the start wait
 
 The clock generator now holds the ring for about 1.75 us after enable while the driver empties the capacitors, so

@@ -43,7 +43,7 @@ Each phase is first gated with run (pe_p and its complement peb_p). Capacitor i 
 
 A switch that stays on across a phase boundary (bgnd, tin in High) dips for the dead time, which costs a little gate charge.
 
-The interlocks read a vdd-level copy of bgnd's command (bgnd_copy), made by an inverter with a weak pull-up (0.42/1 um) so that it rises later than the loaded gate on vgate. In High, tin's NMOS closes only once the copy is high, because a top plate coming from Vout1 at about 2 Vin must be back near vin before the plate-referenced bootstrap lifts the gate over it. tout2 waits for the same copy, so that the bottom plate is grounded before the capacitor meets Vout2. Turn-off is not held, so the dead time between phases is unchanged.
+The interlocks read a vdd-level copy of bgnd's command (bgnd_copy), made by an inverter with a weak pull-up (drv_inv_late, 0.42/0.6 um, as on ser's gate) so that it rises later than the loaded gate on vgate. In High, tin's NMOS closes only once the copy is high, because a top plate coming from Vout1 at about 2 Vin must be back near vin before the plate-referenced bootstrap lifts the gate over it. tout2 waits for the same copy, so that the bottom plate is grounded before the capacitor meets Vout2. Turn-off is not held, so the dead time between phases is unchanged.
 
 ### Start-up sequence
 
