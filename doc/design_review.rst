@@ -258,3 +258,9 @@ test or run that covers it now. A second reading of the plan added the case at t
        in twelve attempts (``doc/failures.md``). The best brought ff_hot from 2.120 to 2.082 V for about 0.6 uW of
        digital power, so it was not kept, and oxide_stress stays open at ff_hot.
      - ``oxide_stress`` case 2 (met at tt and ss_cold, missed at ff_hot).
+   * - G7
+     - After a short enable-low pulse, run returns with enable: clkgen_dffr's reset forces only gate outputs.
+       Enable high at power-up leaves the logic unreset.
+     - serious
+     - Datasheet: enable low at power-up; minimum low time unmeasured.
+     - No bench.

@@ -90,7 +90,9 @@ XT2 m2 s1 ps psb vdd vss clkgen_tg
 XG2 s1 q vdd vss clkgen_inv
 .ends
 
-* asynchronous reset to 0 (rst = 1, rstb = 0), both latches forced
+* asynchronous reset to 0 (rst = 1, rstb = 0): forces both latches' gate outputs at once; the
+* stored nodes m1 and s1 follow only through the starved keepers, so a short reset pulse can
+* leave them in their old state
 .subckt clkgen_dffr d pm pmb ps psb rst rstb q vbn vbp vdd vss
 XT1 d m1 pm pmb vdd vss clkgen_tg
 XG1 m1 rstb m2 vdd vss clkgen_nand2
@@ -100,7 +102,8 @@ XG2 s1 rst q vdd vss clkgen_nor2
 XK2 q s1 vbn vbp vdd vss clkgen_keep
 .ends
 
-* asynchronous set to 1 (set = 1, setb = 0), both latches forced
+* asynchronous set to 1 (set = 1, setb = 0): forces both latches' gate outputs at once; the
+* stored nodes follow only through the starved keepers, as in clkgen_dffr
 .subckt clkgen_dffs d pm pmb ps psb set setb q vbn vbp vdd vss
 XT1 d m1 pm pmb vdd vss clkgen_tg
 XG1 m1 set m2 vdd vss clkgen_nor2
@@ -225,7 +228,8 @@ XFS0 div_sel0 b bb bb b s0 vbn vbp vdd vss clkgen_dff
 XFS1 div_sel1 b bb bb b s1 vbn vbp vdd vss clkgen_dff
 XFEN enable b bb bb b enb enable en_s vbn vbp vdd vss clkgen_dffr
 
-* Start wait: three more falling edges of B after en_s, 1.5 to 2.0 us after enable rises, while the
+* Start wait: three more falling edges of B after en_s, 1.5 to 2.0 us after enable rises from a long
+* enough low time (not measured; after a short low pulse run can return with enable), while the
 * switch driver's enable-low sequence still runs. Cleared with en_s, so run falls as enable falls.
 XFW1 en_s b bb bb b enb enable wait1 vbn vbp vdd vss clkgen_dffr
 XFW2 wait1 b bb bb b enb enable wait2 vbn vbp vdd vss clkgen_dffr

@@ -14,7 +14,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | vdd | supply | 1.62 to 1.98 V | digital supply of the clock generator, driver, comparator and logic |
 | vss | supply | 0 V | ground |
 | clk_in | in | vdd CMOS, 8 MHz | input clock |
-| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring, empties the flying capacitors and holds Vout1 at Vin. After each rise the same sequence runs for about 1.75 us before the ring starts, so enable may be high at power-up |
+| enable | in | vdd CMOS | high runs the converter; low resets the logic and the phase ring, empties the flying capacitors and holds Vout1 at Vin. After a rise that follows a long enough low time the same sequence runs for about 1.75 us before the ring starts. Hold enable low while vdd comes up: it is the logic's only reset |
 | vref | in | 0.6 V through at most 10 kOhm | comparator reference, 5.5 pF filter on chip |
 | force_en | in | vdd CMOS, must be driven | high selects force_mode and force_freq once enable is high |
 | force_mode | in | vdd CMOS | forced mode, 0 Normal, 1 High |
@@ -33,7 +33,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Loads | 10 uA on Vout1 and 5 uA on Vout2 |
 | High mode | Vin up to 0.8 V only |
 | Normal mode | Vin up to 1.08 V |
-| enable low | no minimum beyond a clean edge; the start-up sequence runs after every rise |
+| enable | low while vdd comes up; minimum low time not measured, and a short low pulse fails (Operating limits) |
 
 ## How it works
 
@@ -69,7 +69,7 @@ Every row of the specification and the project's own rows, from the whole `.ci/r
 | vout2_high | at most 0.80 V | 0.586 V | ss_cold, Vin 0.6 V | 214 mV | transistors, extracted stage |
 | efficiency, Vin 0.8 V | at least 50% | 60.32% | ff_hot | 10.32 points | transistors, extracted stage |
 | ripple on Vout1 | at most 50 mV | 10.4 mV | ss_cold, Vin 1.0 V | 39.6 mV | transistors, extracted stage |
-| digital_power, 2 MHz | at most 10 uW | 9.32 uW | tt | 0.68 uW | transistors (schematic blocks) |
+| digital_power, Normal 2 MHz, Vin 0.8 V | at most 10 uW | 9.32 uW | tt | 0.68 uW | transistors (schematic blocks) |
 | comparator_offset, sigma of 40 samples | at most 10 mV | 6.43 mV | tt | 3.57 mV | schematic |
 | model_agreement, Vout1 at Vin 0.8 V | at most 20 mV | 5.98 mV | tt | 14.0 mV | model against transistors, extracted stage |
 | efficiency_stretch (stretch) | at least 65% | 73.9% | tt | 8.9 points | transistors, extracted stage |
@@ -87,6 +87,8 @@ Every row of the specification and the project's own rows, from the whole `.ci/r
 | clock_count (own row) | at most 5 ns | 0.07 ns | tt | 4.93 ns | transistors inside the core |
 | nonoverlap (own row), 20 samples a corner | at least 1 ns | 2.03 ns | ss_cold | 1.03 ns | transistors, extracted stage |
 | stage_efficiency (power stage) | at least 50% | 60.34% | ff_hot | 10.34 points | transistors, extracted stage; held open by signoff until the other blocks are drawn |
+
+digital_power binds in the function bench's setting, Normal at 2 MHz and Vin 0.8 V. High at 2 MHz draws more than 10 uW at tt: 11.18 uW with mode forced High in the same bench (`signoff sim signoff/gamut_rail.toml function --corner tt --at mode_level=1.8` on commit 19ccf00, transistors, extracted stage, plates precharged for Normal), because bgnd also closes in role 0, tin also in role 2, and tin's bootstrap switches. Calibration runs High at 2 MHz while it hunts at low Vin.
 
 ## Losses at Vin 0.8 V
 
@@ -107,7 +109,7 @@ From the model at its pick, Normal 0.5 MHz, at each corner (model bench in `make
 | Vout1 and Vout2, model | 1.160, 0.373 V | 1.154, 0.369 V | 1.166, 0.375 V |
 | Vout1 ripple, model | 10.2 mV | 10.5 mV | 10.1 mV |
 
-Conduction is the charge-sharing and switch loss of the network, and bottom plate and junctions the charge of the plates' capacitance to ground. Gate drive includes about 2.6 uW of static power at ff_hot (the driver's fit of power against frequency in the model bench, mostly leakage), which is why the efficiency falls there. The calibration logic is not in these figures. Its power from the flow is 3.6 uW at 2 MHz during calibration (tt Liberty, 0.1 toggles a cycle on every net) and 0.7 nW after done, when its clock is stopped. digital_power (9.35 uW at tt) counts the transistor blocks only.
+Conduction is the charge-sharing and switch loss of the network, and bottom plate and junctions the charge of the plates' capacitance to ground. Gate drive includes about 2.6 uW of static power at ff_hot (the driver's fit of power against frequency in the model bench, mostly leakage), which is why the efficiency falls there. The calibration logic is not in these figures. Its power from the flow is 3.6 uW at 2 MHz during calibration (tt Liberty, 0.1 toggles a cycle on every net) and 0.7 nW after done, when its clock is stopped. digital_power (specification table) counts the transistor blocks only.
 
 ## Output impedance
 
@@ -156,12 +158,12 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 
 The stress bench (`benches/stress.sp`) has three cases, each with a 2 ns largest step. Case 0 starts from
 discharged plates and outputs at Vin 1.0 V with enable rising at once (Vout1 at 0 V at the edge). Case 1 starts
-from the plates and rails that a High pick at Vin 0.65 V leaves, with enable low for 0.2 us. Both run 4 us after
-enable rises, which covers the start-up sequence and the first switching. Case 2 forces High at Vin 0.8 V and
-2 MHz from precharged plates, as a converter that has been running, for 2 us. The bench reports the largest
-gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device against the 1.98 V maximum of
-the digital supply. Figures from the whole `.ci/run` of commit 82f454d (schematic driver around the extracted
-stage):
+from the plates and rails that a High pick at Vin 0.65 V leaves, with enable low for 0.2 us from an operating point
+solved with enable low, so every flip-flop starts reset; it is not a short pulse in operation. Both run 4 us after
+enable rises, which covers the start-up sequence and the first switching. Case 2 forces High at Vin 0.8 V and 2 MHz
+from precharged plates, as a converter that has been running, for 2 us. The bench reports the largest
+gate-to-source or gate-to-drain voltage of every power-stage and bootstrap device against the 1.98 V maximum of the
+digital supply. Figures from the whole `.ci/run` of commit 82f454d (schematic driver around the extracted stage):
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -192,9 +194,11 @@ ff_hot on commit 797420e. The deck runs the rail cell with a model of its load, 
 ## Operating limits
 
 - High mode is for Vin up to 0.8 V. Above that the top plates reach 2 Vin, which is beyond vdd at its lowest. The force pins can still select it, so do not force High above Vin 0.8 V.
-- Calibration runs once after each rising edge of enable. A chip that picked High at low light keeps High when the light rises: in the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage) a chip calibrated at Vin 0.64 V kept High at Vin 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Pulse enable to calibrate again when Vin passes 0.8 V.
+- Calibration runs once after each rising edge of enable. A chip that picked High at low light keeps High when the light rises: in the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage) a chip calibrated at Vin 0.64 V kept High at Vin 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Take enable low again, for longer than a short pulse (below), to calibrate again when Vin passes 0.8 V.
 - Normal mode is for Vin up to 1.08 V. There the top plates pass vdd at its lowest (1.62 V), and Vout1 reaches the top of its window (1.60 V) near Vin 1.09 V. Both figures are hand estimates from the model's drops at typical, made in the design review, and were not simulated.
-- Enable needs no minimum low time. While enable is low, and for about 1.75 us after each rise (three periods of the 2 MHz logic clock after the retimed enable), the clock generator holds the ring and the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 towards Vin. The first phases then find no capacitor charged far above Vin, also when enable is high at power-up. Vout2 is left to its load during the sequence. startup_time counts the sequence.
+- Hold enable low while vdd comes up. It is the calibration logic's only reset (there is no power-on reset), so with enable high at power-up its registers start in any state and its pick is undefined and fails. A register that starts finished raises done at once with the power-up mode and frequency, and done stops the logic's clock, so that setting stays until enable falls; a power-up setting of High at Vin 1.0 V puts Vout1 near 2 Vin, over its 1.60 V window.
+- A short enable-low pulse fails. The reset of the clock generator's retiming flip-flops forces only their gate outputs, and their stored nodes follow through starved keepers, so after a short low pulse the start wait and the ring can come back in their old state with enable. Then the start wait does not restart, the flying capacitors are not emptied first, and Vin and Vout1 are pulled far down for microseconds. The minimum low time that restarts the wait at every corner has not been measured: no bench of the project pulses enable in operation (the stress bench's re-enable case starts from an operating point with enable low, where every flip-flop starts reset).
+- After a long enough low time, while enable is low and for about 1.75 us after its rise (three periods of the 2 MHz logic clock after the retimed enable), the clock generator holds the ring and the driver first closes every series link, so each pair of flying capacitors empties around its own loop, and then every tin and tout1, which holds the empty capacitors at Vin and brings Vout1 towards Vin. The first phases then find no capacitor charged far above Vin. Vout2 is left to its load during the sequence. startup_time counts the sequence.
 - force_en must be driven. During reset the outputs show the reset setting whatever the force pins do, but once enable is high a floating force_en leaves mode and freq undefined.
 
 ## Layout

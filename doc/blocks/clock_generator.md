@@ -20,7 +20,7 @@ Everything is our own static CMOS on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, 
 | ph3 to ph0 | out | phases, one high at a time, ph0 first after run rises |
 | clk_logic | out | B (clk_in / 4) gated by logic_clock_enable |
 | strobe | out | clk_logic gated by sense_enable |
-| run | out | rises 1.5 to 2.0 us after enable, falls with it; the switch driver's enable |
+| run | out | rises 1.5 to 2.0 us after enable once enable has been low for the minimum low time (not measured; after a short low pulse run can return with enable), falls with it; the switch driver's enable |
 
 ## Design
 
@@ -38,8 +38,11 @@ Everything is our own static CMOS on `sky130_fd_pr__nfet_01v8` and `pfet_01v8`, 
 | bias | `clkgen_bias`: 22 NFETs 0.42/19 in series with their gates at vdd feed a diode PFET (a 3 x 3 array of 0.42/0.5 units, vbp), about 130 nA at tt. A 0.42/4 PFET mirror feeds a diode NFET (vbn, about 20 nA) for the keepers. An NFET stack moves less over the corners than a PFET stack (dead-time ratio ss_cold to ff_hot about 1.9 instead of 2.3) |
 | clk_logic, strobe | B gated by logic_clock_enable, and clk_logic gated by sense_enable, each by a latch that is open while its clock is low, a NAND and a 0.84/0.42 inverter |
 
-While enable is low, en_s and run are cleared at once, every t is high, so every phase is low, and the ring is held
-at its reset state. A rising enable sets en_s at the next wrap and run three wraps later, where the ring also ticks.
+While enable is low, en_s and run are forced low at once, every t is high, so every phase is low, and the ring is
+held at its reset state. The reset of `clkgen_dffr` and `clkgen_dffs` forces only their NAND and NOR outputs; the
+stored nodes (m1, s1) follow through the starved keepers, so after a short low pulse en_s, the start wait and the
+ring can come back in their old state. After a long enough low time (not measured), a rising enable sets en_s at
+the next wrap and run three wraps later, where the ring also ticks.
 
 ## Start wait
 
@@ -243,6 +246,9 @@ plate loads the same runs gave 3.25 ns as the worst, at the same sample.
 - A ring that is not one-hot (upset only) drives two phases at once for up to three ring clocks.
 - enable falling cuts the phase in progress short (shut-down only).
 - No layout, and no wire loads in the block bench.
-- The stress, startup and light rise benches now see run 1.5 to 2.0 us after enable. The stress bench's 2 us after
-  enable then holds little switching, and none of the three has been run with the start wait yet.
+- A short enable-low pulse leaves en_s, the start wait and the ring in their old state, so run can return with
+  enable. The minimum low time that restarts the wait at every corner has not been measured, and no bench pulses
+  enable in operation.
+- The stress and startup benches run with the start wait in every CI run. The light rise run (`doc/light_rise.md`)
+  is from before it.
 - The supply and steady benches were changed in the same way as the function bench but not run.

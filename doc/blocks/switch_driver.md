@@ -47,7 +47,7 @@ The interlocks read a vdd-level copy of bgnd's command (bgnd_copy), made by an i
 
 ### Start-up sequence
 
-While run is low the driver runs two steps. drv_rise_delay passes a falling edge at once and a rising edge about 1 ns late (two inverters of 0.42/1 um into a NAND). After two such delays (empty), every ser closes, so each pair of capacitors (0 with 2, 1 with 3) discharges around its own series loop. No bgnd closes, because a loop grounded through bgnd drove a bottom plate to -0.25 V with its discharge current. After a third delay (precharge), every tin and tout1 closes, which holds the empty capacitors at vin and charges Vout1 towards vin. The clock generator keeps run low for about 1.75 us after each rise of enable, so the sequence also runs when enable is high at power-up or after a short low pulse.
+While run is low the driver runs two steps. drv_rise_delay passes a falling edge at once and a rising edge about 1 ns late (two inverters of 0.42/1 um into a NAND). After two such delays (empty), every ser closes, so each pair of capacitors (0 with 2, 1 with 3) discharges around its own series loop. No bgnd closes, because a loop grounded through bgnd drove a bottom plate to -0.25 V with its discharge current. After a third delay (precharge), every tin and tout1 closes, which holds the empty capacitors at vin and charges Vout1 towards vin. The clock generator keeps run low for about 1.75 us after each rise of enable that follows a long enough low time, so the sequence also runs after the rise. After a short low pulse run can come back with enable and the sequence is cut short (the datasheet's operating limits); the minimum low time has not been measured.
 
 ## Bootstrap
 
