@@ -229,8 +229,8 @@ XFS1 div_sel1 b bb bb b s1 vbn vbp vdd vss clkgen_dff
 XFEN enable b bb bb b enb enable en_s vbn vbp vdd vss clkgen_dffr
 
 * Start wait: three more falling edges of B after en_s, 1.5 to 2.0 us after enable rises from a long
-* enough low time (not measured; after a short low pulse run can return with enable), while the
-* switch driver's enable-low sequence still runs. Cleared with en_s, so run falls as enable falls.
+* enough low time (see clkgen_dffr), while the switch driver's enable-low sequence still runs.
+* Cleared with en_s, so run falls as enable falls.
 XFW1 en_s b bb bb b enb enable wait1 vbn vbp vdd vss clkgen_dffr
 XFW2 wait1 b bb bb b enb enable wait2 vbn vbp vdd vss clkgen_dffr
 XFW3 wait2 b bb bb b enb enable run vbn vbp vdd vss clkgen_dffr

@@ -101,15 +101,16 @@ High mode is for Vin up to 0.8 V. Calibration runs once after enable, so a chip 
 light later rises. In the light rise run at tt (`doc/light_rise.md`, commit df7bc44, extracted stage, other blocks
 schematic), a chip calibrated at Vin 0.64 V kept High
 when Vin rose to 1.0 V, Vout1 settled at 1.96 V and the top plates reached 1.98 V. Take enable low again, for
-longer than a short pulse (below), to calibrate again when Vin passes 0.8 V. Normal mode is for Vin up to 1.08 V (a hand estimate from the design review). force_en must
-be driven while enable is high.
+longer than a short pulse (below), to calibrate again when Vin passes 0.8 V. Normal mode is for Vin up to 1.08 V
+(a hand estimate from the design review). force_en must be driven while enable is high.
 
 Hold enable low while vdd comes up: it is the logic's only reset, and with enable high at power-up the logic's
 pick is undefined and fails. A short enable-low pulse also fails: the start wait does not restart, the flying
 capacitors are not emptied first, and Vin and Vout1 are pulled far down for microseconds. The minimum low time has
 not been measured. After a long enough low time, while enable is low and for about 1.75 us after its rise, the
 ring is held and the driver empties the flying capacitors around their series loops and then holds them at Vin
-with Vout1, so that the first phases neither meet a capacitor charged above Vin nor charge one backwards into a Vout1 below Vin.
+with Vout1, so that the first phases neither meet a capacitor charged above Vin nor charge one backwards into a
+Vout1 below Vin.
 The gates that face a bottom plate swing to levels below vdd (vgate, a rail one threshold under vdd made inside
 the driver, and vin). The oxide stress row holds every power-stage and bootstrap device to the digital supply's
 1.98 V maximum in three cases (start-up, re-enable after a High pick, High forced at Vin 0.8 V); it is met at tt

@@ -246,9 +246,8 @@ plate loads the same runs gave 3.25 ns as the worst, at the same sample.
 - A ring that is not one-hot (upset only) drives two phases at once for up to three ring clocks.
 - enable falling cuts the phase in progress short (shut-down only).
 - No layout, and no wire loads in the block bench.
-- A short enable-low pulse leaves en_s, the start wait and the ring in their old state, so run can return with
-  enable. The minimum low time that restarts the wait at every corner has not been measured, and no bench pulses
-  enable in operation.
+- The short enable-low pulse above: no bench pulses enable in operation, so the minimum low time that restarts the
+  wait at every corner has not been measured (`signoff/pending`, enable_short_pulse).
 - The stress and startup benches run with the start wait in every CI run. The light rise run (`doc/light_rise.md`)
   is from before it.
 - The supply and steady benches were changed in the same way as the function bench but not run.
